@@ -1,0 +1,33 @@
+# ==============================================================================
+# Makefile        LABIS PUF256 build, benches and tests
+# ==============================================================================
+
+XSCHEMRC   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+CONFIG     := signoff/labis.toml
+CORNER     ?= tt
+
+LEAF_CELLS := labis_bitcell labis_precharge labis_colmux labis_write_driver labis_sense_amp labis_core
+NETLISTS   := $(LEAF_CELLS:%=build/%.spice)
+
+.PHONY: all netlists bench demo test clean
+
+all: netlists
+
+netlists: $(NETLISTS) spice/labis_array.spice
+
+# xschem leaf cells
+build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --tcl '$(XSCHEM_TCL)' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
+	@test -s $@
+
+spice/labis_array.spice: tools/gen_array.py
+	python3 tools/gen_array.py $@
+
+# one bench at one corner: make bench BENCH=ramp CORNER=tt
+bench: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
