@@ -8,7 +8,9 @@ CONFIG     := signoff/labis.toml
 CORNER     ?= tt
 
 LEAF_CELLS := labis_bitcell labis_precharge labis_colmux labis_write_driver labis_sense_amp labis_core
-NETLISTS   := $(LEAF_CELLS:%=build/%.spice)
+NETLISTS   := $(LEAF_CELLS:%=build/%.spice) build/labis_rail.spice
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists bench demo test clean
 
@@ -28,6 +30,19 @@ spice/labis_array.spice: tools/gen_array.py
 # one bench at one corner: make bench BENCH=ramp CORNER=tt
 bench: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# main job: the function bench at tt, with the power-up map of the first sample
+demo: netlists
+	signoff sim $(CONFIG) function --corner tt
+	@grep -h -E "^(power-up row|bits|errors|flipped_cells|hold_error_mv) " \
+	    build/signoff/labis.sim.function/spec/function/tt_sample_1/run.log
+
+# every configuration, whole; SIGNOFF OPEN lists what stands in signoff/pending
+test: netlists
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

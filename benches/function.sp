@@ -1,0 +1,178 @@
+function -- power-up response and one strength bin through the whole macro
+* ==============================================================================
+* function.sp        slow power-up, read, complement, hold, raise, read
+* ==============================================================================
+
+.param vref = 0.20
+.include $ROOT/spice/labis_array.spice
+.include $ROOT/spice/labis_control.spice
+.include $ROOT/spice/labis_puf256.spice
+.include $ROOT/benches/macro_fixture.spice
+
+* ------------------------------------------------------------------------------
+* Schedule on a 20 ns clock grid (rising edges at 10 ns + k*period)
+*   restart1  dummy, then 64 pairs: read word n, write its complement
+*   +129      hold request; clock stopped for t_hold
+*   restart2  raise request (slow); clock stopped for t_raise
+*   restart3  dummy two cycles early, then 64 reads, one every other cycle
+* restart3 - restart1 is (128*laps + 1) periods, so that the address
+* counter of the first read-out lines up with the second.
+* ------------------------------------------------------------------------------
+.param period   = 20n
+.param edge     = 150p
+.param t_ramp   = 200u
+.param t_hold   = 30u
+.param laps     = 40
+.param restart1 = {10n + period * ceil(t_ramp / period)}
+.param restart2 = {restart1 + 129 * period + t_hold}
+.param restart3 = {restart1 + (128 * laps + 1) * period}
+
+* free clock gated by a kit AND gate
+vclkf  clkf   0 pulse 0 {vdd} {10n - edge/2} {edge} {edge} {period/2 - edge} {period}
+vgate  gate_s 0 pwl 0 {vdd} 95n {vdd} 95.15n 0
++ {restart1 - period/2} 0 {restart1 - period/2 + edge} {vdd}
++ {restart1 + 129.5*period} {vdd} {restart1 + 129.5*period + edge} 0
++ {restart2 - period/2} 0 {restart2 - period/2 + edge} {vdd}
++ {restart2 + period/2} {vdd} {restart2 + period/2 + edge} 0
++ {restart3 - 2.5*period} 0 {restart3 - 2.5*period + edge} {vdd}
+xgate  clkf gate_s vss vss vdd vdd clk_s sky130_fd_sc_hd__and2_1
+
+* rail requests: 00 at reset, 10 slow ramp, 11 hold, 10 slow raise
+vslow  slow_s 0 {vdd}
+vpwr1  pwr1_s 0 pwl 0 0 80n 0 80.15n {vdd}
+vpwr0  pwr0_s 0 pwl 0 0 {restart1 + 128.5*period} 0 {restart1 + 128.5*period + edge} {vdd}
++ {restart2 - period/2} {vdd} {restart2 - period/2 + edge} 0
+
+* enables: every cycle in the first read-out, every other cycle in the second
+vce0   ce_r   0 pwl 0 0 {restart1 - period/2} 0 {restart1 - period/2 + edge} {vdd}
++ {restart1 + 128.5*period} {vdd} {restart1 + 128.5*period + edge} 0
+vce1   ce_s   ce_r pulse 0 {vdd} {restart3 - 2.5*period} {edge} {edge} {period - edge} {2*period}
+vwe    we_s   0 pulse 0 {vdd} {restart1 + 1.5*period} {edge} {edge} {period - edge} {2*period}
+
+* address counter: word n from restart1 + (2n + 0.5) periods
+va0 a0_s 0 pulse 0 {vdd} {restart1 + 2.5*period}   {edge} {edge} {2*period - edge}   {4*period}
+va1 a1_s 0 pulse 0 {vdd} {restart1 + 4.5*period}   {edge} {edge} {4*period - edge}   {8*period}
+va2 a2_s 0 pulse 0 {vdd} {restart1 + 8.5*period}   {edge} {edge} {8*period - edge}   {16*period}
+va3 a3_s 0 pulse 0 {vdd} {restart1 + 16.5*period}  {edge} {edge} {16*period - edge}  {32*period}
+va4 a4_s 0 pulse 0 {vdd} {restart1 + 32.5*period}  {edge} {edge} {32*period - edge}  {64*period}
+va5 a5_s 0 pulse 0 {vdd} {restart1 + 64.5*period}  {edge} {edge} {64*period - edge}  {128*period}
+
+* complement write: the chip's logic feeds the read word back inverted
+xinv0 q0 vss vss vdd vdd d0 sky130_fd_sc_hd__inv_1
+xinv1 q1 vss vss vdd vdd d1 sky130_fd_sc_hd__inv_1
+xinv2 q2 vss vss vdd vdd d2 sky130_fd_sc_hd__inv_1
+xinv3 q3 vss vss vdd vdd d3 sky130_fd_sc_hd__inv_1
+
+* cell nodes of the whole array
+.save v(xdut.xarray.xr0c0.q) v(xdut.xarray.xr0c1.q) v(xdut.xarray.xr0c2.q) v(xdut.xarray.xr0c3.q) v(xdut.xarray.xr0c4.q) v(xdut.xarray.xr0c5.q) v(xdut.xarray.xr0c6.q) v(xdut.xarray.xr0c7.q) v(xdut.xarray.xr0c8.q) v(xdut.xarray.xr0c9.q) v(xdut.xarray.xr0c10.q) v(xdut.xarray.xr0c11.q) v(xdut.xarray.xr0c12.q) v(xdut.xarray.xr0c13.q) v(xdut.xarray.xr0c14.q) v(xdut.xarray.xr0c15.q)
+.save v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c1.q) v(xdut.xarray.xr1c2.q) v(xdut.xarray.xr1c3.q) v(xdut.xarray.xr1c4.q) v(xdut.xarray.xr1c5.q) v(xdut.xarray.xr1c6.q) v(xdut.xarray.xr1c7.q) v(xdut.xarray.xr1c8.q) v(xdut.xarray.xr1c9.q) v(xdut.xarray.xr1c10.q) v(xdut.xarray.xr1c11.q) v(xdut.xarray.xr1c12.q) v(xdut.xarray.xr1c13.q) v(xdut.xarray.xr1c14.q) v(xdut.xarray.xr1c15.q)
+.save v(xdut.xarray.xr2c0.q) v(xdut.xarray.xr2c1.q) v(xdut.xarray.xr2c2.q) v(xdut.xarray.xr2c3.q) v(xdut.xarray.xr2c4.q) v(xdut.xarray.xr2c5.q) v(xdut.xarray.xr2c6.q) v(xdut.xarray.xr2c7.q) v(xdut.xarray.xr2c8.q) v(xdut.xarray.xr2c9.q) v(xdut.xarray.xr2c10.q) v(xdut.xarray.xr2c11.q) v(xdut.xarray.xr2c12.q) v(xdut.xarray.xr2c13.q) v(xdut.xarray.xr2c14.q) v(xdut.xarray.xr2c15.q)
+.save v(xdut.xarray.xr3c0.q) v(xdut.xarray.xr3c1.q) v(xdut.xarray.xr3c2.q) v(xdut.xarray.xr3c3.q) v(xdut.xarray.xr3c4.q) v(xdut.xarray.xr3c5.q) v(xdut.xarray.xr3c6.q) v(xdut.xarray.xr3c7.q) v(xdut.xarray.xr3c8.q) v(xdut.xarray.xr3c9.q) v(xdut.xarray.xr3c10.q) v(xdut.xarray.xr3c11.q) v(xdut.xarray.xr3c12.q) v(xdut.xarray.xr3c13.q) v(xdut.xarray.xr3c14.q) v(xdut.xarray.xr3c15.q)
+.save v(xdut.xarray.xr4c0.q) v(xdut.xarray.xr4c1.q) v(xdut.xarray.xr4c2.q) v(xdut.xarray.xr4c3.q) v(xdut.xarray.xr4c4.q) v(xdut.xarray.xr4c5.q) v(xdut.xarray.xr4c6.q) v(xdut.xarray.xr4c7.q) v(xdut.xarray.xr4c8.q) v(xdut.xarray.xr4c9.q) v(xdut.xarray.xr4c10.q) v(xdut.xarray.xr4c11.q) v(xdut.xarray.xr4c12.q) v(xdut.xarray.xr4c13.q) v(xdut.xarray.xr4c14.q) v(xdut.xarray.xr4c15.q)
+.save v(xdut.xarray.xr5c0.q) v(xdut.xarray.xr5c1.q) v(xdut.xarray.xr5c2.q) v(xdut.xarray.xr5c3.q) v(xdut.xarray.xr5c4.q) v(xdut.xarray.xr5c5.q) v(xdut.xarray.xr5c6.q) v(xdut.xarray.xr5c7.q) v(xdut.xarray.xr5c8.q) v(xdut.xarray.xr5c9.q) v(xdut.xarray.xr5c10.q) v(xdut.xarray.xr5c11.q) v(xdut.xarray.xr5c12.q) v(xdut.xarray.xr5c13.q) v(xdut.xarray.xr5c14.q) v(xdut.xarray.xr5c15.q)
+.save v(xdut.xarray.xr6c0.q) v(xdut.xarray.xr6c1.q) v(xdut.xarray.xr6c2.q) v(xdut.xarray.xr6c3.q) v(xdut.xarray.xr6c4.q) v(xdut.xarray.xr6c5.q) v(xdut.xarray.xr6c6.q) v(xdut.xarray.xr6c7.q) v(xdut.xarray.xr6c8.q) v(xdut.xarray.xr6c9.q) v(xdut.xarray.xr6c10.q) v(xdut.xarray.xr6c11.q) v(xdut.xarray.xr6c12.q) v(xdut.xarray.xr6c13.q) v(xdut.xarray.xr6c14.q) v(xdut.xarray.xr6c15.q)
+.save v(xdut.xarray.xr7c0.q) v(xdut.xarray.xr7c1.q) v(xdut.xarray.xr7c2.q) v(xdut.xarray.xr7c3.q) v(xdut.xarray.xr7c4.q) v(xdut.xarray.xr7c5.q) v(xdut.xarray.xr7c6.q) v(xdut.xarray.xr7c7.q) v(xdut.xarray.xr7c8.q) v(xdut.xarray.xr7c9.q) v(xdut.xarray.xr7c10.q) v(xdut.xarray.xr7c11.q) v(xdut.xarray.xr7c12.q) v(xdut.xarray.xr7c13.q) v(xdut.xarray.xr7c14.q) v(xdut.xarray.xr7c15.q)
+.save v(xdut.xarray.xr8c0.q) v(xdut.xarray.xr8c1.q) v(xdut.xarray.xr8c2.q) v(xdut.xarray.xr8c3.q) v(xdut.xarray.xr8c4.q) v(xdut.xarray.xr8c5.q) v(xdut.xarray.xr8c6.q) v(xdut.xarray.xr8c7.q) v(xdut.xarray.xr8c8.q) v(xdut.xarray.xr8c9.q) v(xdut.xarray.xr8c10.q) v(xdut.xarray.xr8c11.q) v(xdut.xarray.xr8c12.q) v(xdut.xarray.xr8c13.q) v(xdut.xarray.xr8c14.q) v(xdut.xarray.xr8c15.q)
+.save v(xdut.xarray.xr9c0.q) v(xdut.xarray.xr9c1.q) v(xdut.xarray.xr9c2.q) v(xdut.xarray.xr9c3.q) v(xdut.xarray.xr9c4.q) v(xdut.xarray.xr9c5.q) v(xdut.xarray.xr9c6.q) v(xdut.xarray.xr9c7.q) v(xdut.xarray.xr9c8.q) v(xdut.xarray.xr9c9.q) v(xdut.xarray.xr9c10.q) v(xdut.xarray.xr9c11.q) v(xdut.xarray.xr9c12.q) v(xdut.xarray.xr9c13.q) v(xdut.xarray.xr9c14.q) v(xdut.xarray.xr9c15.q)
+.save v(xdut.xarray.xr10c0.q) v(xdut.xarray.xr10c1.q) v(xdut.xarray.xr10c2.q) v(xdut.xarray.xr10c3.q) v(xdut.xarray.xr10c4.q) v(xdut.xarray.xr10c5.q) v(xdut.xarray.xr10c6.q) v(xdut.xarray.xr10c7.q) v(xdut.xarray.xr10c8.q) v(xdut.xarray.xr10c9.q) v(xdut.xarray.xr10c10.q) v(xdut.xarray.xr10c11.q) v(xdut.xarray.xr10c12.q) v(xdut.xarray.xr10c13.q) v(xdut.xarray.xr10c14.q) v(xdut.xarray.xr10c15.q)
+.save v(xdut.xarray.xr11c0.q) v(xdut.xarray.xr11c1.q) v(xdut.xarray.xr11c2.q) v(xdut.xarray.xr11c3.q) v(xdut.xarray.xr11c4.q) v(xdut.xarray.xr11c5.q) v(xdut.xarray.xr11c6.q) v(xdut.xarray.xr11c7.q) v(xdut.xarray.xr11c8.q) v(xdut.xarray.xr11c9.q) v(xdut.xarray.xr11c10.q) v(xdut.xarray.xr11c11.q) v(xdut.xarray.xr11c12.q) v(xdut.xarray.xr11c13.q) v(xdut.xarray.xr11c14.q) v(xdut.xarray.xr11c15.q)
+.save v(xdut.xarray.xr12c0.q) v(xdut.xarray.xr12c1.q) v(xdut.xarray.xr12c2.q) v(xdut.xarray.xr12c3.q) v(xdut.xarray.xr12c4.q) v(xdut.xarray.xr12c5.q) v(xdut.xarray.xr12c6.q) v(xdut.xarray.xr12c7.q) v(xdut.xarray.xr12c8.q) v(xdut.xarray.xr12c9.q) v(xdut.xarray.xr12c10.q) v(xdut.xarray.xr12c11.q) v(xdut.xarray.xr12c12.q) v(xdut.xarray.xr12c13.q) v(xdut.xarray.xr12c14.q) v(xdut.xarray.xr12c15.q)
+.save v(xdut.xarray.xr13c0.q) v(xdut.xarray.xr13c1.q) v(xdut.xarray.xr13c2.q) v(xdut.xarray.xr13c3.q) v(xdut.xarray.xr13c4.q) v(xdut.xarray.xr13c5.q) v(xdut.xarray.xr13c6.q) v(xdut.xarray.xr13c7.q) v(xdut.xarray.xr13c8.q) v(xdut.xarray.xr13c9.q) v(xdut.xarray.xr13c10.q) v(xdut.xarray.xr13c11.q) v(xdut.xarray.xr13c12.q) v(xdut.xarray.xr13c13.q) v(xdut.xarray.xr13c14.q) v(xdut.xarray.xr13c15.q)
+.save v(xdut.xarray.xr14c0.q) v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c15.q)
+.save v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c15.q)
+.save v(q0) v(q1) v(q2) v(q3) v(xdut.vvdd) v(vref)
+
+.option klu gmin=1e-15
+.control
+set noaskquit
+let laps = 40
+let period = 20e-9
+let restart1 = 10e-9 + period * ceil(200e-6 / period)
+let restart2 = restart1 + 129 * period + 30e-6
+let restart3 = restart1 + (128 * laps + 1) * period
+let tstop = restart3 + 128 * period
+let sample_up = restart1 - 0.6 * period
+let sample_written = restart1 + 128.9 * period
+let sample_raised = restart3 - 2.6 * period
+let sample_hold = restart2 - period
+
+tran 2n $&tstop 0 5n
+
+* hold rail
+let failed = 0
+meas tran hold_vvdd find v(xdut.vvdd) at=$&sample_hold
+meas tran hold_vref find v(vref) at=$&sample_hold
+let hold_error_mv = 1000 * (hold_vvdd - hold_vref)
+let errors = abs(hold_error_mv) gt 10
+
+* every cell against both read-outs
+let bits = 0
+let flipped = 0
+let write_errors = 0
+let r = 0
+while r lt 16
+  set up_row = ""
+  set flip_row = ""
+  let c = 0
+  while c lt 16
+    set rr = $&r
+    set cc = $&c
+    let b = floor(c / 4)
+    set bb = $&b
+    let word = 4 * r + c % 4
+    let read1 = restart1 + (2 * word + 1.75) * period
+    let read2 = restart3 + (2 * word + 0.75) * period
+
+    let value = -1
+    meas tran value find v(xdut.xarray.xr{$rr}c{$cc}.q) at=$&sample_up
+    let failed = failed + (value lt -0.5)
+    let up = value gt 0.9
+    let value = -1
+    meas tran value find v(xdut.xarray.xr{$rr}c{$cc}.q) at=$&sample_written
+    let failed = failed + (value lt -0.5)
+    let written = value gt 0.9
+    let value = -1
+    meas tran value find v(xdut.xarray.xr{$rr}c{$cc}.q) at=$&sample_raised
+    let failed = failed + (value lt -0.5)
+    let raised = value gt 0.9
+
+    let value = -1
+    meas tran value find v(q{$bb}) at=$&read1
+    let failed = failed + (value lt -0.5)
+    let errors = errors + ((value gt 0.9) ne up)
+    let value = -1
+    meas tran value find v(q{$bb}) at=$&read2
+    let failed = failed + (value lt -0.5)
+    let errors = errors + ((value gt 0.9) ne raised)
+    let bits = bits + 2
+
+    let write_errors = write_errors + (written eq up)
+    let flip = raised eq up
+    let flipped = flipped + flip
+    if up gt 0
+      set up_row = "{$up_row}1"
+    else
+      set up_row = "{$up_row}0"
+    end
+    if flip gt 0
+      set flip_row = "{$flip_row}x"
+    else
+      set flip_row = "{$flip_row}."
+    end
+    let c = c + 1
+  end
+  echo "power-up row $rr: $up_row   flipped back: $flip_row"
+  let r = r + 1
+end
+
+* a strength bin needs cells on both sides of it
+let both_sides = (flipped gt 0) * (flipped lt 256)
+let errors = errors + write_errors + failed + (both_sides eq 0)
+echo "bits = $&bits"
+echo "errors = $&errors"
+echo "write_errors = $&write_errors"
+echo "flipped_cells = $&flipped"
+echo "hold_error_mv = $&hold_error_mv"
+echo "failed_measures = $&failed"
+.endc
+.end

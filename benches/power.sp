@@ -1,0 +1,95 @@
+power -- supply power with continuous 50 MHz reads
+* ==============================================================================
+* power.sp                average power over 16 reads
+* ==============================================================================
+
+.param vref = 0.20
+.include $ROOT/spice/labis_array.spice
+.include $ROOT/spice/labis_control.spice
+.include $ROOT/spice/labis_puf256.spice
+.include $ROOT/benches/macro_fixture.spice
+
+* ------------------------------------------------------------------------------
+* Reset in off-low, fast VDD ramp at the fifth edge, clock stopped for
+* 400 ns, then a dummy cycle and the accesses from 500 ns
+* ------------------------------------------------------------------------------
+.param period = 20n
+.param edge   = 150p
+
+vclk0  clk_s  clk_r  pwl 0 0 10n 0 10.15n {vdd} 20n {vdd} 20.15n 0 30n 0 30.15n {vdd} 40n {vdd}
++ 40.15n 0 50n 0 50.15n {vdd} 60n {vdd} 60.15n 0 70n 0 70.15n {vdd} 80n {vdd}
++ 80.15n 0 90n 0 90.15n {vdd} 100n {vdd} 100.15n 0
+vclk1  clk_r  0      pulse 0 {vdd} {500n - edge/2} {edge} {edge} {period/2 - edge} {period}
+vpwr0  pwr0_s 0 0
+vpwr1  pwr1_s 0 pwl 0 0 80n 0 80.15n {vdd}
+vslow  slow_s 0 0
+
+* access schedule: dummy, four writes, 20 reads; power over the last 16
+vce    ce_s  0 pwl 0 0 4.9e-07 0 4.9015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+vwe    we_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0
+vd     d_s   0 pwl 0 0 5.3e-07 0 5.3015e-07 {vdd} 5.5e-07 {vdd}
++ 5.5015e-07 0 5.7e-07 0 5.7015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0
+va0    a0_s  0 pwl 0 0 5.3e-07 0 5.3015e-07 {vdd} 5.5e-07 {vdd}
++ 5.5015e-07 0 5.7e-07 0 5.7015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0 6.1e-07 0 6.1015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0 6.9e-07 0 6.9015e-07 {vdd} 7.1e-07 {vdd}
++ 7.1015e-07 0 7.3e-07 0 7.3015e-07 {vdd} 7.5e-07 {vdd}
++ 7.5015e-07 0 7.7e-07 0 7.7015e-07 {vdd} 7.9e-07 {vdd}
++ 7.9015e-07 0 8.1e-07 0 8.1015e-07 {vdd} 8.3e-07 {vdd}
++ 8.3015e-07 0 8.5e-07 0 8.5015e-07 {vdd} 8.7e-07 {vdd}
++ 8.7015e-07 0 8.9e-07 0 8.9015e-07 {vdd} 9.1e-07 {vdd}
++ 9.1015e-07 0 9.3e-07 0 9.3015e-07 {vdd} 9.5e-07 {vdd}
++ 9.5015e-07 0 9.7e-07 0 9.7015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+va1    a1_s  0 pwl 0 0 5.5e-07 0 5.5015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0 6.3e-07 0 6.3015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0 7.1e-07 0 7.1015e-07 {vdd} 7.5e-07 {vdd}
++ 7.5015e-07 0 7.9e-07 0 7.9015e-07 {vdd} 8.3e-07 {vdd}
++ 8.3015e-07 0 8.7e-07 0 8.7015e-07 {vdd} 9.1e-07 {vdd}
++ 9.1015e-07 0 9.5e-07 0 9.5015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+va2    a2_s  0 pwl 0 0 6.1e-07 0 6.1015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.9e-07 {vdd}
++ 6.9015e-07 0 7.1e-07 0 7.1015e-07 {vdd} 7.3e-07 {vdd}
++ 7.3015e-07 0 7.7e-07 0 7.7015e-07 {vdd} 7.9e-07 {vdd}
++ 7.9015e-07 0 8.1e-07 0 8.1015e-07 {vdd} 8.5e-07 {vdd}
++ 8.5015e-07 0 8.7e-07 0 8.7015e-07 {vdd} 8.9e-07 {vdd}
++ 8.9015e-07 0 9.3e-07 0 9.3015e-07 {vdd} 9.5e-07 {vdd}
++ 9.5015e-07 0 9.7e-07 0 9.7015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+va3    a3_s  0 pwl 0 0 6.3e-07 0 6.3015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0 6.9e-07 0 6.9015e-07 {vdd} 7.3e-07 {vdd}
++ 7.3015e-07 0 7.5e-07 0 7.5015e-07 {vdd} 7.9e-07 {vdd}
++ 7.9015e-07 0 8.3e-07 0 8.3015e-07 {vdd} 8.5e-07 {vdd}
++ 8.5015e-07 0 8.9e-07 0 8.9015e-07 {vdd} 9.1e-07 {vdd}
++ 9.1015e-07 0 9.5e-07 0 9.5015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+va4    a4_s  0 pwl 0 0 6.7e-07 0 6.7015e-07 {vdd} 7.3e-07 {vdd}
++ 7.3015e-07 0 7.9e-07 0 7.9015e-07 {vdd} 8.5e-07 {vdd}
++ 8.5015e-07 0 9.1e-07 0 9.1015e-07 {vdd} 9.9e-07 {vdd}
++ 9.9015e-07 0
+va5    a5_s  0 pwl 0 0 7.3e-07 0 7.3015e-07 {vdd} 8.5e-07 {vdd}
++ 8.5015e-07 0
+xbd0   d_s vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xbd1   d_s vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xbd2   d_s vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+
+.option klu
+.control
+set noaskquit
+save i(vsupply) v(vsource)
+tran 0.2n 1020n
+* reads at edges 600 ns to 980 ns; the last 16 cycles from 680 ns
+meas tran current avg i(vsupply) from=680n to=1000n
+meas tran supply avg v(vsource) from=680n to=1000n
+let power_mw = -1000 * current * supply
+let energy_pj = power_mw * 20
+echo "power_mw = $&power_mw"
+echo "energy_per_read_pj = $&energy_pj"
+.endc
+.end

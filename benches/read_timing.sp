@@ -1,0 +1,98 @@
+read_timing -- clock to data valid on the slowest reads
+* ==============================================================================
+* read_timing.sp          clock to data after opposite writes
+* ==============================================================================
+
+.param vref = 0.20
+.include $ROOT/spice/labis_array.spice
+.include $ROOT/spice/labis_control.spice
+.include $ROOT/spice/labis_puf256.spice
+.include $ROOT/benches/macro_fixture.spice
+
+* ------------------------------------------------------------------------------
+* Reset in off-low, fast VDD ramp at the fifth edge, clock stopped for
+* 400 ns, then a dummy cycle and the accesses from 500 ns
+* ------------------------------------------------------------------------------
+.param period = 20n
+.param edge   = 150p
+
+vclk0  clk_s  clk_r  pwl 0 0 10n 0 10.15n {vdd} 20n {vdd} 20.15n 0 30n 0 30.15n {vdd} 40n {vdd}
++ 40.15n 0 50n 0 50.15n {vdd} 60n {vdd} 60.15n 0 70n 0 70.15n {vdd} 80n {vdd}
++ 80.15n 0 90n 0 90.15n {vdd} 100n {vdd} 100.15n 0
+vclk1  clk_r  0      pulse 0 {vdd} {500n - edge/2} {edge} {edge} {period/2 - edge} {period}
+vpwr0  pwr0_s 0 0
+vpwr1  pwr1_s 0 pwl 0 0 80n 0 80.15n {vdd}
+vslow  slow_s 0 0
+
+* access schedule: dummy, W63=0, W60=1, R60, W0=1, R63, W63=1, W3=0, R63
+vce    ce_s  0 pwl 0 0 4.9e-07 0 4.9015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+vwe    we_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.5e-07 {vdd}
++ 5.5015e-07 0 5.7e-07 0 5.7015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0 6.1e-07 0 6.1015e-07 {vdd} 6.5e-07 {vdd}
++ 6.5015e-07 0
+vd     d_s   0 pwl 0 0 5.3e-07 0 5.3015e-07 {vdd} 5.5e-07 {vdd}
++ 5.5015e-07 0 5.7e-07 0 5.7015e-07 {vdd} 5.9e-07 {vdd}
++ 5.9015e-07 0 6.1e-07 0 6.1015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0
+va0    a0_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.3e-07 {vdd}
++ 5.3015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+va1    a1_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.3e-07 {vdd}
++ 5.3015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+va2    a2_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.7e-07 {vdd}
++ 5.7015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+va3    a3_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.7e-07 {vdd}
++ 5.7015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+va4    a4_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.7e-07 {vdd}
++ 5.7015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+va5    a5_s  0 pwl 0 0 5.1e-07 0 5.1015e-07 {vdd} 5.7e-07 {vdd}
++ 5.7015e-07 0 5.9e-07 0 5.9015e-07 {vdd} 6.3e-07 {vdd}
++ 6.3015e-07 0 6.5e-07 0 6.5015e-07 {vdd} 6.7e-07 {vdd}
++ 6.7015e-07 0
+xbd0   d_s vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xbd1   d_s vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xbd2   d_s vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+
+.option klu
+.control
+set noaskquit
+save v(clk) v(q0) v(q1) v(q2) v(q3)
+tran 1n 720n
+
+* read of word 63 at cycle 5 (falling Q) and cycle 8 (rising Q)
+let half = 0.5 * v(clk)[0] + 0.5 * vecmax(v(clk))
+let worst = 0
+let wrong = 0
+let bit = 0
+while bit lt 4
+  set b = $&bit
+  meas tran clock_fall when v(clk)=$&half rise=1 td=595n
+  meas tran data_fall when v(q{$b})=$&half fall=1 td=595n
+  meas tran clock_rise when v(clk)=$&half rise=1 td=655n
+  meas tran data_rise when v(q{$b})=$&half rise=1 td=655n
+  if data_fall - clock_fall gt worst
+    let worst = data_fall - clock_fall
+  end
+  if data_rise - clock_rise gt worst
+    let worst = data_rise - clock_rise
+  end
+  meas tran q_before find v(q{$b}) at=590n
+  meas tran q_low find v(q{$b}) at=650n
+  meas tran q_high find v(q{$b}) at=710n
+  let wrong = wrong + (q_before lt half) + (q_low gt half) + (q_high lt half)
+  let bit = bit + 1
+end
+let clock_to_data_ns = worst * 1e9
+echo "clock_to_data_ns = $&clock_to_data_ns"
+echo "wrong_reads = $&wrong"
+.endc
+.end

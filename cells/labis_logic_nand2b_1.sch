@@ -1,0 +1,46 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {labis_logic_nand2b_1.sch -- nand2b gate in kit devices} -400 -500 0 0 0.4 0.4 {}
+T {inverted A_N: sized as the library's drive-1 gate, W 0.65 N and 1.0 P} -400 -60 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 0 0 0 {name=MP1 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=VPWR}
+C {lab_pin.sym} -320 0 0 0 {name=l2 lab=A_N}
+C {lab_pin.sym} -280 30 0 1 {name=l3 lab=a}
+C {lab_pin.sym} -280 0 0 1 {name=l4 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=MN1 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -30 0 1 {name=l5 lab=a}
+C {lab_pin.sym} -120 0 0 0 {name=l6 lab=A_N}
+C {lab_pin.sym} -80 30 0 1 {name=l7 lab=VGND}
+C {lab_pin.sym} -80 0 0 1 {name=l8 lab=VNB}
+T {nand} -400 140 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 200 0 0 {name=MP20 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 170 0 1 {name=l9 lab=VPWR}
+C {lab_pin.sym} -320 200 0 0 {name=l10 lab=a}
+C {lab_pin.sym} -280 230 0 1 {name=l11 lab=Y}
+C {lab_pin.sym} -280 200 0 1 {name=l12 lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} -100 200 0 0 {name=MP21 L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 170 0 1 {name=l13 lab=VPWR}
+C {lab_pin.sym} -120 200 0 0 {name=l14 lab=B}
+C {lab_pin.sym} -80 230 0 1 {name=l15 lab=Y}
+C {lab_pin.sym} -80 200 0 1 {name=l16 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MN20 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 170 0 1 {name=l17 lab=Y}
+C {lab_pin.sym} 80 200 0 0 {name=l18 lab=a}
+C {lab_pin.sym} 120 230 0 1 {name=l19 lab=n20}
+C {lab_pin.sym} 120 200 0 1 {name=l20 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MN21 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l21 lab=n20}
+C {lab_pin.sym} 280 200 0 0 {name=l22 lab=B}
+C {lab_pin.sym} 320 230 0 1 {name=l23 lab=VGND}
+C {lab_pin.sym} 320 200 0 1 {name=l24 lab=VNB}
+C {ipin.sym} -500 500 0 0 {name=p_A_N lab=A_N}
+C {ipin.sym} -500 540 0 0 {name=p_B lab=B}
+C {ipin.sym} -500 580 0 0 {name=p_VGND lab=VGND}
+C {ipin.sym} -500 620 0 0 {name=p_VNB lab=VNB}
+C {ipin.sym} -500 660 0 0 {name=p_VPB lab=VPB}
+C {ipin.sym} -500 700 0 0 {name=p_VPWR lab=VPWR}
+C {opin.sym} -500 740 0 1 {name=p_Y lab=Y}

@@ -1,0 +1,83 @@
+.. ==============================================================================
+.. design_review.rst        plan review findings and their fixes
+.. ==============================================================================
+
+LABIS PUF256 design review
+==========================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work from the specification and the plan alone. Each finding below
+is a failing case worked through by hand, with the change made and the run that is to show it fixed.
+The status column says what the schematic runs of this tree show so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A slow ramp at 36 mV/us crosses the cells' decision window (0.05 to 0.15 V of cell supply) in
+       3 us, while the storage nodes settle in 1 to 40 us at tt and far longer at ss, -40 C, so the
+       moving rail's pair decides as in a fast ramp. Default gmin (1e-12 S) also exceeds the device
+       currents at ss, -40 C.
+     - critical
+     - Each slow ramp starts with a foot moved by the leakage of a bank of off cell-size devices up to
+       V_F of about 0.12 V, after which a comparator switches on the starve current I_S. Benches that
+       resolve cell states run with the clock stopped and gmin at 1e-15 S.
+     - powerup (slow_disagree at tt and ss), ramp (slow_vdd_us, slow_vss_us)
+   * - R2
+     - MPS at W/L 2/1 and 2 uA is in strong inversion, so gm2 is 16 to 23 uS; with gm1 at 10.7 uS the
+       hold loop has 30 to 45 degrees of phase margin and hold entry rings 30 mV below VREF.
+     - critical
+     - MPS at about 20/1 in weak inversion at the least load, input pair at about 0.1 uA a side,
+       C(VVDD) counted with the well junction and the MPS gate, bleed sink saturated at 0.12 V.
+     - hold_loop (phase_margin_deg at -40 C and 105 C), hold_entry (undershoot_mv)
+   * - R3
+     - With 1 pF from the MNS gate to VVSS and 36 nA holding it, the rise into off-high lifts the gate
+       about 1.7 V and stores a state; a fast VSS ramp drives it to about -0.8 V; with IREF absent both
+       gates float.
+     - critical
+     - Each CM in series with a kit poly resistor, and each slow switch held off outside its ramp by a
+       logic-driven clamp that does not depend on IREF.
+     - ramp (slow_gate_mv)
+   * - R4
+     - About 2 pF of p-well to deep n-well junction lies between the rails; with 150 Ohm switches a fast
+       VDD ramp lifts VVSS to about 0.5 V and a fast VSS ramp pulls VVDD to 0.9 to 1.1 V.
+     - major
+     - Holding switch at most 30 Ohm at ss, 1.62 V, -40 C (MPH about 200 um, MNF about 40 um), moving
+       switch shaped for about 1.5 ns, bleeds resized against the larger header's leakage.
+     - ramp (held_rail_mv, fast_vdd_ns, fast_vss_ns)
+   * - R5
+     - In a VDD ramp the wordlines and parked bitlines sit at VVSS, so each access device leaks at
+       Vgs = 0; in a VSS ramp with wordlines at 0 V the access devices are cut off. That alone gives 2
+       to 5 of 64 slow-ramp disagreements.
+     - major
+     - Wordline drivers with VGND on VVSS, bitlines parked to VVSS through transmission gates in every
+       ramp, off state and hold.
+     - powerup (slow_disagree)
+   * - R6
+     - Raising both rails from a cleared off-low lifts the nodes through the PMOS while the NMOS stay
+       off, so the stronger PMOS side regenerates and a fast-VSS ramp returns the fast-VDD winner.
+     - major
+     - The rails rise into off-high with every wordline high and every bitline parked to VVSS, so the
+       access devices hold both nodes of a cell together; the off-high dwell is a sequencer parameter.
+     - powerup (fast_disagree, imprint_changed)
+   * - R7
+     - A request for off-high straight from on or hold leaves the stored data in place, so the next
+       fast-VSS ramp returns written data.
+     - major
+     - The power control honours off-high only after a cleared off-low of t_clear; a request from on
+       or hold passes through off-low by itself.
+     - control (errors)
+   * - R8
+     - The runs implied by the limits total about 314 CPU minutes, over the 30 minute aim on 8 cores.
+     - major
+     - Budget of 240 CPU minutes and no run over 20 minutes; hold as one operating point a sample;
+       the clock stopped through ramps, waits and holds; measured times replace the estimates.
+     - README, measured run times
