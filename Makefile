@@ -6,6 +6,7 @@ XSCHEMRC   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 CONFIG     := signoff/labis.toml
 CORNER     ?= tt
+JOBS       ?= 6
 
 LEAF_CELLS := labis_bitcell labis_precharge labis_colmux labis_write_driver labis_sense_amp labis_core
 NETLISTS   := $(LEAF_CELLS:%=build/%.spice) build/labis_rail.spice
@@ -37,10 +38,11 @@ demo: netlists
 	@grep -h -E "^(power-up row|bits|errors|flipped_cells|hold_error_mv) " \
 	    build/signoff/labis.sim.function/spec/function/tt_sample_1/run.log
 
-# every configuration, whole; SIGNOFF OPEN lists what stands in signoff/pending
+# every configuration, whole; SIGNOFF OPEN lists what stands in signoff/pending.
+# A macro run holds about 3 GB, so at most six run side by side.
 test: netlists
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -50,6 +50,13 @@ set noaskquit
 save v(q0) v(q1) v(q2) v(q3) v(clk)
 tran 0.5n 2940n
 
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt 2940e-9 * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
+
 * read cycles: word n is read at the edge restart + (65+n)*period
 let errors = 0
 let words = 0

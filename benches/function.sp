@@ -98,6 +98,13 @@ let sample_hold = restart2 - period
 
 tran 2n $&tstop 0 5n
 
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt tstop * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
+
 * hold rail
 let failed = 0
 meas tran hold_vvdd find v(xdut.vvdd) at=$&sample_hold

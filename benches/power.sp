@@ -84,6 +84,13 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 set noaskquit
 save i(vsupply) v(vsource)
 tran 0.2n 1020n
+
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt 1020e-9 * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
 * reads at edges 600 ns to 980 ns; the last 16 cycles from 680 ns
 meas tran current avg i(vsupply) from=680n to=1000n
 meas tran supply avg v(vsource) from=680n to=1000n

@@ -75,6 +75,13 @@ let tstop = 0.69000501
 
 tran 10n $&tstop 0 1m
 
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt tstop * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
+
 let fast_disagree = 0
 let slow_disagree = 0
 let imprint_changed = 0

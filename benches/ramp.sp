@@ -15,7 +15,7 @@ ramp bench
 .param tr         = 150p
 .param t_fvdd     = 100n
 .param t_svdd     = 250n
-.param t_slow     = 160u
+.param t_slow     = 200u
 .csparam vdd_level = {vdd}
 .csparam t_fvdd    = {t_fvdd}
 .csparam t_svdd    = {t_svdd}
@@ -36,8 +36,10 @@ xref      nbias    nbias    0     0     sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
 * ------------------------------------------------------------------------------
 * Controls, through the macro's standard-cell drivers
 * ------------------------------------------------------------------------------
-vhdr    hdr_src 0 {vdd}
-vftr    ftr_src 0 0
+vhdr    hdr_src 0
++ pwl(0 0  {t_fvdd+2n} 0  {t_fvdd+2n+tr} {vdd}  {t_fvdd+50n} {vdd}  {t_fvdd+50n+tr} 0)
+vftr    ftr_src 0
++ pwl(0 {vdd})
 veq     eq_src 0
 + pwl(0 {vdd}  {t_fvdd} {vdd}  {t_fvdd+tr} 0  {t_fvdd+52n} 0  {t_fvdd+52n+tr} {vdd}
 + {t_svdd} {vdd}  {t_svdd+tr} 0)
@@ -118,8 +120,6 @@ rwl15  wl15   vvss  2k
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-.nodeset v(vvss)=1.8 v(vvdd)=1.8
-
 .control
 * A failed measure keeps the value its vector had, so every measure starts
 * from a sentinel and no figure is printed while one is left.
@@ -128,7 +128,7 @@ let v90  = 0.9 * vdd_level
 let vmid = 0.5 * vdd_level
 
 save vdd vvdd vvss hgate xdut.fgate slowh_en
-let t_stop = 99n
+let t_stop = t_svdd + t_slow
 tran 20p $&t_stop 0 200n
 let gate_drop_h = v(vdd) - v(hgate)
 let gate_rise_f = v(xdut.fgate)

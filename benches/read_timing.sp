@@ -68,6 +68,13 @@ set noaskquit
 save v(clk) v(q0) v(q1) v(q2) v(q3)
 tran 1n 720n
 
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt 720e-9 * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
+
 * read of word 63 at cycle 5 (falling Q) and cycle 8 (rising Q)
 let half = 0.5 * v(clk)[0] + 0.5 * vecmax(v(clk))
 let worst = 0

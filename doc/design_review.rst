@@ -81,3 +81,53 @@ The status column says what the schematic runs of this tree show so far.
      - Budget of 240 CPU minutes and no run over 20 minutes; hold as one operating point a sample;
        the clock stopped through ramps, waits and holds; measured times replace the estimates.
      - README, measured run times
+
+2. Second review
+----------------
+
+A second reading of the plan and the specification gave six more cases, again worked by hand. The table
+gives each case as it held for the plan and what the tree does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status and coverage
+   * - S1
+     - At ss, 1.62 V, -40 C the foot current (about 1.6 pA) must first pull the MPS gate about 0.9 V
+       from its clamp before MPS conducts, about 0.56 s, longer than the sequencer's 0.3 s wait; the
+       main header then closes on a rail still near 0 and the array gets a fast ramp.
+     - The gate is moved quickly to the edge of conduction before the leakage foot starts, and the
+       wait from enable to the 10% point is printed by the ramp bench.
+     - rail switch and ramp bench; the sequencer's waits are to come from the simulated total
+   * - S2
+     - In a VSS ramp the wordline driver's NMOS, source on VVSS and body on VSS, cannot pull a
+       wordline down with VVSS, so the access devices conduct while the cells decide.
+     - Each wordline has its own transmission gate to VVSS, on through every ramp and in hold.
+     - built in labis_control; the control bench shows every wordline within 0.36 V of a falling VVSS
+   * - S3
+     - The function bench passes when hold never lowers the rail, since every read then agrees with
+       the cells' own nodes.
+     - Cell nodes are sampled before each dummy cycle, a hold rail more than 10 mV from VREF counts as
+       an error, and so does a run without both flipped and unflipped cells.
+     - built in the function bench
+   * - S4
+     - With 1 us of off-high at ss, -40 C, the nodes sit about 0.2 V below VDD and differ by the access
+       pair's mismatch when the fast VSS ramp starts.
+     - A minimum off-high dwell that covers node settling at ss, -40 C.
+     - the powerup bench dwells 30 ms; the sequencer parameter waits for the sequencer
+   * - S5
+     - The strength mask reports cells that enrollment rejected, since every flipped-back cell is
+       strobed out.
+     - Each flipped-back nibble is ANDed with the candidate mask before its strobe, and the sequencer
+       bench gets a disagreeing cell that flips back.
+     - the sequencer is not built; the rule stands in signoff/pending
+   * - S6
+     - The model's flip error is signed with only an upper limit, so a model that reads 100 mV low
+       passes.
+     - flip_error_mv is the largest absolute difference over the compared cells, tested with errors of
+       both signs.
+     - model_check is not built; the rule stands in signoff/pending

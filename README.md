@@ -26,7 +26,43 @@ in sky130_fd_sc_hd cells, all simulated in ngspice with the kit's models.
 
 ## 1. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from runs of this tree on
+2026-12-23. "CI run" is the one whole `make test` run of commit 4287a38 in a clean clone; "bench run"
+is `signoff sim` of the same bench and deck at the corners named. The model and the sequencer are not
+built, so their rows are open.
+
+| Row | Limit | Figure at tt | Corners run | Status | Run |
+|---|---|---|---|---|---|
+| checkerboard_words, checkerboard_errors | 64, 0 | not completed | tt, ss, ff, sf started; fs stops at 96 ns | pending | bench run |
+| clock_to_data_ns | <= 5 ns at ss, 105 C | 2.39 ns (at ss, 105 C) | ss | met | CI run |
+| power_mw | <= 0.5 mW | 0.213 mW | tt | met | CI run |
+| sense_offset_sigma_mv | <= 15 mV, 40 samples | 10.8 mV | tt (ss 4.2, ff 14.8, sf 4.9, fs 13.2 mV in bench runs) | met | CI run |
+| function_errors, function_bits | 0, >= 512 | not completed (killed by memory at 33 min) | tt | pending | CI run |
+| powerup_cells, slow_ramp_disagreement, fast_ramp_disagreement | 64, <= 3, >= 16 | not measured (off-high stall) | tt | pending | CI run |
+| fast_vdd_ramp_ns | <= 2 ns | 1.16 ns | all five; ss and sf void | pending | bench run |
+| fast_vss_ramp_ns | <= 2 ns | not measured | none | pending | bench run |
+| slow_vdd_ramp_us | 20 to 80 us | 44.9 us | all five; ss and sf not measured | pending | bench run |
+| slow_vss_ramp_us | 20 to 80 us | not measured | none | pending | bench run |
+| hold_error_mv | +-10 mV, 3 sigma, 30 samples | HOLD_TT | HOLD_CORNERS | HOLD_STATUS | bench run |
+| phase_margin_deg | >= 55 deg | 70.6 deg | all five (worst 68.1 deg at ff, 105 C) | met | bench run |
+| model_cells, model_flip_error_mv | 32, <= 10 mV | not built | none | pending | |
+| stable_cells (stretch) | >= 16 | not built | none | printed | |
+| sequencer and flow rows | | not built | none | pending | |
+
+The project's own rows:
+
+| Row | Limit | Figure | Status | Run |
+|---|---|---|---|---|
+| held_rail_mv | <= 50 mV | 25.9 mV at tt, 94.4 mV at ff, 78.7 mV at fs | pending | bench run |
+| slow_gate_mv | <= 200 mV | 0.34 mV at tt (VDD side only) | pending | bench run |
+| hold_entry_undershoot_mv | <= 5 mV | 0.43 mV at VREF 0.12 V, 215 mV at 0.40 V | pending | bench run |
+| read_wrong_reads | 0 | 0 at ss, 105 C | met | CI run |
+| powerup_imprint_changed | 0 | not measured | pending | CI run |
+| control_errors | 0 | 0 of 446 checks | met | CI run |
+
+The function and powerup benches print the power-up map and the disagreement counts when they complete;
+neither has completed yet, so the technique is not yet shown on the transistors. signoff/pending gives
+the cause of each open row.
 
 ## 2. Use
 
@@ -59,4 +95,22 @@ figures not yet met and parts not yet built.
 
 ## 4. CPU time
 
-CPU_TABLE
+Measured CPU time of one run at tt (schematic, one ngspice thread), from the CI run unless noted:
+
+| Bench | CPU time |
+|---|---|
+| function | over 33 min (killed before the end) |
+| control | 13 min |
+| power | 10 min |
+| read_timing (ss, 105 C) | 5 min |
+| powerup | 4 to 8 min until the off-high stall |
+| checkerboard | over 14 min (bench run, stopped before the end) |
+| ramp | 1 min (VDD side only) |
+| hold | 15 s a sample, 450 samples a whole run |
+| hold_loop | about 30 s a point |
+| sense_offset | about 3 s a sample |
+
+The CI run of commit 4287a38 took 33 min of wall time and 97 CPU minutes, but it left out every row
+that runs beyond tt for want of the cells' schematic key, which is now set. The whole run is estimated at
+about 420 CPU minutes, over the 240 CPU-minute budget, and the function and checkerboard benches are over
+the 20-minute run budget. A macro run holds about 3 GB, so `make test` runs at most six side by side.
