@@ -43,7 +43,7 @@ built, so their rows are open.
 | fast_vss_ramp_ns | <= 2 ns | not measured | none | pending | bench run |
 | slow_vdd_ramp_us | 20 to 80 us | 44.9 us | all five; ss and sf not measured | pending | bench run |
 | slow_vss_ramp_us | 20 to 80 us | not measured | none | pending | bench run |
-| hold_error_mv | +-10 mV, 3 sigma, 30 samples | HOLD_TT | HOLD_CORNERS | HOLD_STATUS | bench run |
+| hold_error_mv | +-10 mV, 3 sigma, 30 samples | sigma 1.86 mV, samples -4.1 to +2.3 mV | all five at 0.12, 0.26, 0.40 V (worst 3 sigma 9.2 mV at sf, 0.40 V) | met | bench run |
 | phase_margin_deg | >= 55 deg | 70.6 deg | all five (worst 68.1 deg at ff, 105 C) | met | bench run |
 | model_cells, model_flip_error_mv | 32, <= 10 mV | not built | none | pending | |
 | stable_cells (stretch) | >= 16 | not built | none | printed | |
@@ -112,5 +112,7 @@ Measured CPU time of one run at tt (schematic, one ngspice thread), from the CI 
 
 The CI run of commit 4287a38 took 33 min of wall time and 97 CPU minutes, but it left out every row
 that runs beyond tt for want of the cells' schematic key, which is now set. The whole run is estimated at
-about 420 CPU minutes, over the 240 CPU-minute budget, and the function and checkerboard benches are over
-the 20-minute run budget. A macro run holds about 3 GB, so `make test` runs at most six side by side.
+about 420 CPU minutes, over the 240 CPU-minute budget. The function bench is over the 20-minute run
+limit of the plan, which the configuration now sets on the function, powerup and checkerboard benches,
+so it times out in CI until it is made cheaper. A macro run holds about 3 GB, so `make test` runs at
+most six side by side.
