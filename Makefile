@@ -6,14 +6,18 @@ XSCHEMRC   ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
 CONFIG     := signoff/labis.toml
 CORNER     ?= tt
-JOBS       ?= 6
+# one simulation a core, and at most one a 3 GB of memory (a macro run's size)
+CORES      := $(shell nproc)
+MEMORY_GB  := $(shell awk '/MemTotal/ {print int($$2 / 1048576)}' /proc/meminfo)
+JOBS       ?= $(shell echo $$(( $(CORES) < $(MEMORY_GB) / 3 ? $(CORES) : $(MEMORY_GB) / 3 )))
 
-LEAF_CELLS := labis_bitcell labis_precharge labis_colmux labis_write_driver labis_sense_amp labis_core
+LEAF_CELLS := labis_bitcell labis_precharge labis_colmux labis_write_driver labis_sense_amp labis_replica \
+              labis_core
 NETLISTS   := $(LEAF_CELLS:%=build/%.spice) build/labis_rail.spice
 
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists bench demo test clean
+.PHONY: all netlists bench demo test unit clean
 
 all: netlists
 
@@ -25,7 +29,9 @@ build/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	xschem -n -s -q -x --tcl '$(XSCHEM_TCL)' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	@test -s $@
 
-spice/labis_array.spice: tools/gen_array.py
+KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
+
+spice/labis_array.spice: tools/gen_array.py $(KIT_DIODES)
 	python3 tools/gen_array.py $@
 
 # one bench at one corner: make bench BENCH=ramp CORNER=tt
@@ -38,13 +44,17 @@ demo: netlists
 	@grep -h -E "^(power-up row|bits|errors|flipped_cells|hold_error_mv) " \
 	    build/signoff/labis.sim.function/spec/function/tt_sample_1/run.log
 
-# every configuration, whole; SIGNOFF OPEN lists what stands in signoff/pending.
-# A macro run holds about 3 GB, so at most six run side by side.
+# every configuration, whole; SIGNOFF OPEN lists what stands in signoff/pending
 test: netlists
 	@status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
+	$(MAKE) --no-print-directory unit || status=1; \
 	exit $$status
+
+# product scripts' own tests
+unit:
+	python3 -m unittest discover -s tests -v
 
 clean:
 	rm -rf build

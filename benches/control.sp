@@ -11,12 +11,13 @@ control sequence bench
 vsupply   supply     0       {vdd}
 rsupply   supply     supply_r 0.5
 lsupply   supply_r   VDD     1n
-csupply   VDD        0       200p
+csupply   VDD        vesr    200p
+resr      vesr       0       2
 
 * VVSS stand-in for the core: it rises with VVDD through EQ in off-high and
 * falls in 2 ns once the slow footer is enabled, so the wordline park gates
 * must carry every wordline down with it. 20 Ohm and 0.5 pF model the rail.
-vrail     rail       0       pwl(0 0 1576n 0 1578n {vdd} 1616n {vdd} 1618n 0)
+vrail     rail       0       pwl(0 0 1596n 0 1598n {vdd} 1616n {vdd} 1618n 0)
 rrail     rail       VVSS    20
 cvvss     VVSS       0       0.5p
 
@@ -26,7 +27,7 @@ cvvss     VVSS       0       0.5p
 xcontrol VDD 0 VVSS CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 PWR0 PWR1 SLOW
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B PARK PARK_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN DIN0 DIN1 DIN2 DIN3 SAE
-+ HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_control
++ RWL READY HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_control
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -99,6 +100,12 @@ xload_din3  0   DIN3 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 xload_sae_n 0   SAE 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload_sae_p VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=33.16 ps=33.16
 cwire_sae   SAE 0 10f
+
+* replica column, which returns READY
+xreplica    RWL PCH_B RBL RDL READY VDD 0 labis_replica
+cwire_rwl   RWL 0 7.7f
+cwire_rbl   RBL 0 6.2f
+cwire_rdl   RDL 0 10f
 
 * core enable inputs
 xload_hdr_en    HDR_EN    0 0 VDD VDD hdr_en_core sky130_fd_sc_hd__inv_1
@@ -198,7 +205,7 @@ save v(clk) v(din0) v(din1) v(din2) v(din3) v(eq_en) v(ftr_en) v(hdr_en) v(hold_
 save v(park_b) v(pch_b) v(sae) v(sel0) v(sel1) v(sel2) v(sel3) v(sel_b0) v(sel_b1) v(sel_b2)
 save v(sel_b3) v(slowf_en) v(slowh_en) v(vdd) v(vvss) v(wen) v(wl0) v(wl1) v(wl10) v(wl11) v(wl12)
 save v(wl13) v(wl14) v(wl15) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9)
-save v(xcontrol.clock_delayed) v(xcontrol.wordline_park)
+save v(xcontrol.clock_delayed) v(xcontrol.wordline_park) v(ready) v(rwl)
 tran 1n 1825n
 
 meas tran supply find v(vdd) at=700n
@@ -349,11 +356,38 @@ foreach node din0 din2
   let checks = checks + 1
 end
 let inside = (time ge 872e-9) * (time le 879.5e-9)
-foreach node wl3 sel1 sel_b0 sel_b2 sel_b3
+foreach node sel_b0 sel_b2 sel_b3
   let level = vecmin(v($node) + 10*(1 - inside))
   if level lt high_limit
     let errors = errors + 1
     echo miss: $node high from 872n to 879.5n, $&level V
+  end
+  let checks = checks + 1
+end
+* the read's wordline and select pulse end at sense enable
+let inside = (time ge 870e-9) * (time le 874e-9)
+foreach node wl3 sel1
+  let level = vecmax(v($node) - 10*(1 - inside))
+  if level lt high_limit
+    let errors = errors + 1
+    echo miss: $node pulse from 870n to 874n, $&level V
+  end
+  let checks = checks + 1
+end
+foreach node sel_b1
+  let level = vecmin(v($node) + 10*(1 - inside))
+  if level gt low_limit
+    let errors = errors + 1
+    echo miss: $node pulse low from 870n to 874n, $&level V
+  end
+  let checks = checks + 1
+end
+let inside = (time ge 874e-9) * (time le 879.8e-9)
+foreach node wl3 sel1
+  let level = vecmax(v($node) - 10*(1 - inside))
+  if level gt low_limit
+    let errors = errors + 1
+    echo miss: $node low from 874n to 879.8n, $&level V
   end
   let checks = checks + 1
 end
@@ -363,15 +397,6 @@ foreach node sae
   if level lt high_limit
     let errors = errors + 1
     echo miss: $node high from 873n to 879.5n, $&level V
-  end
-  let checks = checks + 1
-end
-let inside = (time ge 872e-9) * (time le 879.5e-9)
-foreach node sel_b1
-  let level = vecmax(v($node) - 10*(1 - inside))
-  if level gt low_limit
-    let errors = errors + 1
-    echo miss: $node low from 872n to 879.5n, $&level V
   end
   let checks = checks + 1
 end
@@ -393,48 +418,65 @@ foreach node $wordlines sel0 sel1 sel2 sel3 wen sae
   end
   let checks = checks + 1
 end
-let inside = (time ge 915e-9) * (time le 1569.5e-9)
+let inside = (time ge 915e-9) * (time le 1589.5e-9)
 foreach node sel0 sel1 sel2 sel3 wen sae hdr_en slowh_en slowf_en hold_en
   let level = vecmax(v($node) - 10*(1 - inside))
   if level gt low_limit
     let errors = errors + 1
-    echo miss: $node low from 915n to 1569.5n, $&level V
+    echo miss: $node low from 915n to 1589.5n, $&level V
   end
   let checks = checks + 1
 end
-let inside = (time ge 912e-9) * (time le 1569.5e-9)
+let inside = (time ge 912e-9) * (time le 1589.5e-9)
 foreach node park pch_b ftr_en
   let level = vecmin(v($node) + 10*(1 - inside))
   if level lt high_limit
     let errors = errors + 1
-    echo miss: $node high from 912n to 1569.5n, $&level V
+    echo miss: $node high from 912n to 1589.5n, $&level V
   end
   let checks = checks + 1
 end
-let inside = (time ge 920e-9) * (time le 1569.5e-9)
-foreach node eq_en $wordlines
+foreach node eq_en
   let level = vecmin(v($node) + 10*(1 - inside))
   if level lt high_limit
     let errors = errors + 1
-    echo miss: $node high from 920n to 1569.5n, $&level V
+    echo miss: $node high from 912n to 1589.5n, $&level V
   end
   let checks = checks + 1
 end
-let inside = (time ge 1575e-9) * (time le 1609.5e-9)
+let inside = (time ge 912e-9) * (time le 929.5e-9)
+foreach node $wordlines
+  let level = vecmax(v($node) - 10*(1 - inside))
+  if level gt low_limit
+    let errors = errors + 1
+    echo miss: $node low from 912n to 929.5n, $&level V
+  end
+  let checks = checks + 1
+end
+let inside = (time ge 932e-9) * (time le 1589.5e-9)
+foreach node $wordlines
+  let level = vecmin(v($node) + 10*(1 - inside))
+  if level lt high_limit
+    let errors = errors + 1
+    echo miss: $node high from 932n to 1589.5n, $&level V
+  end
+  let checks = checks + 1
+end
+let inside = (time ge 1592e-9) * (time le 1609.5e-9)
 foreach node ftr_en
   let level = vecmax(v($node) - 10*(1 - inside))
   if level gt low_limit
     let errors = errors + 1
-    echo miss: $node low from 1575n to 1609.5n, $&level V
+    echo miss: $node low from 1592n to 1609.5n, $&level V
   end
   let checks = checks + 1
 end
-let inside = (time ge 1580e-9) * (time le 1609.5e-9)
+let inside = (time ge 1592e-9) * (time le 1609.5e-9)
 foreach node hdr_en eq_en park pch_b $wordlines
   let level = vecmin(v($node) + 10*(1 - inside))
   if level lt high_limit
     let errors = errors + 1
-    echo miss: $node high from 1580n to 1609.5n, $&level V
+    echo miss: $node high from 1592n to 1609.5n, $&level V
   end
   let checks = checks + 1
 end
@@ -442,7 +484,7 @@ foreach node hold_en slowh_en slowf_en xcontrol.wordline_park
   let level = vecmax(v($node) - 10*(1 - inside))
   if level gt low_limit
     let errors = errors + 1
-    echo miss: $node low from 1580n to 1609.5n, $&level V
+    echo miss: $node low from 1592n to 1609.5n, $&level V
   end
   let checks = checks + 1
 end
@@ -499,11 +541,38 @@ foreach node $wordlines sel0 sel1 sel2 sel3 wen sae
   let checks = checks + 1
 end
 let inside = (time ge 1682e-9) * (time le 1689.5e-9)
-foreach node wl0 sel0
+foreach node sel_b1 sel_b2 sel_b3
   let level = vecmin(v($node) + 10*(1 - inside))
   if level lt high_limit
     let errors = errors + 1
     echo miss: $node high from 1682n to 1689.5n, $&level V
+  end
+  let checks = checks + 1
+end
+* the read's wordline and select pulse end at sense enable
+let inside = (time ge 1680e-9) * (time le 1684e-9)
+foreach node wl0 sel0
+  let level = vecmax(v($node) - 10*(1 - inside))
+  if level lt high_limit
+    let errors = errors + 1
+    echo miss: $node pulse from 1680n to 1684n, $&level V
+  end
+  let checks = checks + 1
+end
+foreach node sel_b0
+  let level = vecmin(v($node) + 10*(1 - inside))
+  if level gt low_limit
+    let errors = errors + 1
+    echo miss: $node pulse low from 1680n to 1684n, $&level V
+  end
+  let checks = checks + 1
+end
+let inside = (time ge 1684e-9) * (time le 1689.8e-9)
+foreach node wl0 sel0
+  let level = vecmax(v($node) - 10*(1 - inside))
+  if level gt low_limit
+    let errors = errors + 1
+    echo miss: $node low from 1684n to 1689.8n, $&level V
   end
   let checks = checks + 1
 end
@@ -623,97 +692,33 @@ foreach node din0 din1 din2 din3
   let checks = checks + 1
 end
 
-* break-before-make steps
-let bbm_min_ns = 1e3
-let first_vdd_ramp_eq = 0
-let second_vdd_ramp_eq = 0
-meas tran first_vdd_ramp_eq when v(wl0)=$&half fall=1 td=780n
-meas tran second_vdd_ramp_eq when v(eq_en)=$&half fall=1 td=780n
-let gap = (second_vdd_ramp_eq - first_vdd_ramp_eq)*1e9
-echo step vdd_ramp_eq $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_vdd_ramp_hdr = 0
-let second_vdd_ramp_hdr = 0
-meas tran first_vdd_ramp_hdr when v(eq_en)=$&half fall=1 td=780n
-meas tran second_vdd_ramp_hdr when v(hdr_en)=$&half rise=1 td=780n
-let gap = (second_vdd_ramp_hdr - first_vdd_ramp_hdr)*1e9
-echo step vdd_ramp_hdr $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_leave_on_hdr = 0
-let second_leave_on_hdr = 0
-meas tran first_leave_on_hdr when v(park)=$&half rise=1 td=910n
-meas tran second_leave_on_hdr when v(hdr_en)=$&half fall=1 td=910n
-let gap = (second_leave_on_hdr - first_leave_on_hdr)*1e9
-echo step leave_on_hdr $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_leave_on_eq = 0
-let second_leave_on_eq = 0
-meas tran first_leave_on_eq when v(hdr_en)=$&half fall=1 td=910n
-meas tran second_leave_on_eq when v(eq_en)=$&half rise=1 td=910n
-let gap = (second_leave_on_eq - first_leave_on_eq)*1e9
-echo step leave_on_eq $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_leave_on_wl = 0
-let second_leave_on_wl = 0
-meas tran first_leave_on_wl when v(eq_en)=$&half rise=1 td=910n
-meas tran second_leave_on_wl when v(wl0)=$&half rise=1 td=910n
-let gap = (second_leave_on_wl - first_leave_on_wl)*1e9
-echo step leave_on_wl $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_off_high_hdr = 0
-let second_off_high_hdr = 0
-meas tran first_off_high_hdr when v(ftr_en)=$&half fall=1 td=1570n
-meas tran second_off_high_hdr when v(hdr_en)=$&half rise=1 td=1570n
-let gap = (second_off_high_hdr - first_off_high_hdr)*1e9
-echo step off_high_hdr $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_vss_ramp_eq = 0
-let second_vss_ramp_eq = 0
-meas tran first_vss_ramp_eq when v(xcontrol.wordline_park)=$&half rise=1 td=1610n
-meas tran second_vss_ramp_eq when v(eq_en)=$&half fall=1 td=1610n
-let gap = (second_vss_ramp_eq - first_vss_ramp_eq)*1e9
-echo step vss_ramp_eq $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_vss_ramp_slowf = 0
-let second_vss_ramp_slowf = 0
-meas tran first_vss_ramp_slowf when v(eq_en)=$&half fall=1 td=1610n
-meas tran second_vss_ramp_slowf when v(slowf_en)=$&half rise=1 td=1610n
-let gap = (second_vss_ramp_slowf - first_vss_ramp_slowf)*1e9
-echo step vss_ramp_slowf $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_hold_hdr = 0
-let second_hold_hdr = 0
-meas tran first_hold_hdr when v(park)=$&half rise=1 td=1700n
-meas tran second_hold_hdr when v(hdr_en)=$&half fall=1 td=1700n
-let gap = (second_hold_hdr - first_hold_hdr)*1e9
-echo step hold_hdr $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_hold_enable = 0
-let second_hold_enable = 0
-meas tran first_hold_enable when v(hdr_en)=$&half fall=1 td=1700n
-meas tran second_hold_enable when v(hold_en)=$&half rise=1 td=1700n
-let gap = (second_hold_enable - first_hold_enable)*1e9
-echo step hold_enable $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let first_raise_slowh = 0
-let second_raise_slowh = 0
-meas tran first_raise_slowh when v(hold_en)=$&half fall=1 td=1740n
-meas tran second_raise_slowh when v(slowh_en)=$&half rise=1 td=1740n
-let gap = (second_raise_slowh - first_raise_slowh)*1e9
-echo step raise_slowh $&gap ns
-let errors = errors + (gap lt 1)
-let bbm_min_ns = bbm_min_ns*(bbm_min_ns le gap) + gap*(gap lt bbm_min_ns)
-let checks = checks + 11
+* rail enables: each changes once, within one gate delay of its edge
+let enable_delay_ns = 0
+set edges = ( 780 910 1590 1610 1660 1700 1740 1780 )
+foreach edge $edges
+  let edge_time = $edge * 1e-9
+  foreach node hdr_en ftr_en eq_en slowh_en slowf_en hold_en
+    meas tran level_before find v($node) at=$&edge_time
+    let after_time = edge_time + 1.5e-9
+    meas tran level_after find v($node) at=$&after_time
+    let late_time = edge_time + 9.5e-9
+    meas tran level_late find v($node) at=$&late_time
+    if abs(level_late - level_after) gt 0.1
+      let errors = errors + 1
+      echo miss: $node still moving 1.5 ns after the edge at $edge ns
+    end
+    if abs(level_after - level_before) gt half
+      let edge_rise = edge_time - 0.5e-9
+      meas tran clock_cross when v(clk)=$&half rise=1 td=$&edge_rise
+      meas tran enable_cross when v($node)=$&half cross=1 td=$&edge_rise
+      let delay = (enable_cross - clock_cross) * 1e9
+      if delay gt enable_delay_ns
+        let enable_delay_ns = delay
+      end
+    end
+    let checks = checks + 1
+  end
+end
 
 * access timing in the read at 870 ns
 meas tran clock_rise when v(clk)=$&half rise=1 td=869n
@@ -734,7 +739,7 @@ let checks = checks + 1
 
 echo errors = $&errors
 echo checks = $&checks
-echo bbm_min_ns = $&bbm_min_ns
+echo enable_delay_ns = $&enable_delay_ns
 echo wl_precharge_gap_ns = $&wl_precharge_gap_ns
 echo clock_to_wl_ns = $&clock_to_wl_ns
 echo clock_to_sae_ns = $&clock_to_sae_ns

@@ -10,52 +10,59 @@ function -- power-up response and one strength bin through the whole macro
 .include $ROOT/benches/macro_fixture.spice
 
 * ------------------------------------------------------------------------------
-* Schedule on a 20 ns clock grid (rising edges at 10 ns + k*period)
-*   restart1  dummy, then 64 pairs: read word n, write its complement
-*   +129      hold request; clock stopped for t_hold
-*   restart2  raise request (slow); clock stopped for t_raise
-*   restart3  dummy two cycles early, then 64 reads, one every other cycle
-* restart3 - restart1 is (128*laps + 1) periods, so that the address
-* counter of the first read-out lines up with the second.
+* Schedule on a 20 ns clock grid, the clock stopped through ramp, hold and raise
+*   edges 1 to 5     off-low, slow VDD power-up requested at the fifth
+*   restart1         dummy, then 64 pairs: read word n, write its complement
+*   restart1 + 129   hold request
+*   restart2         slow raise request
+*   restart3         dummy, then 64 reads
 * ------------------------------------------------------------------------------
 .param period   = 20n
 .param edge     = 150p
 .param t_ramp   = 200u
 .param t_hold   = 30u
-.param laps     = 40
+.param t_raise  = 70u
 .param restart1 = {10n + period * ceil(t_ramp / period)}
 .param restart2 = {restart1 + 129 * period + t_hold}
-.param restart3 = {restart1 + (128 * laps + 1) * period}
+.param restart3 = {restart2 + t_raise}
+.csparam restart1 = {restart1}
+.csparam restart2 = {restart2}
+.csparam restart3 = {restart3}
+.csparam period   = {period}
 
-* free clock gated by a kit AND gate
-vclkf  clkf   0 pulse 0 {vdd} {10n - edge/2} {edge} {edge} {period/2 - edge} {period}
-vgate  gate_s 0 pwl 0 {vdd} 95n {vdd} 95.15n 0
-+ {restart1 - period/2} 0 {restart1 - period/2 + edge} {vdd}
-+ {restart1 + 129.5*period} {vdd} {restart1 + 129.5*period + edge} 0
-+ {restart2 - period/2} 0 {restart2 - period/2 + edge} {vdd}
-+ {restart2 + period/2} {vdd} {restart2 + period/2 + edge} 0
-+ {restart3 - 2.5*period} 0 {restart3 - 2.5*period + edge} {vdd}
-xgate  clkf gate_s vss vss vdd vdd clk_s sky130_fd_sc_hd__and2_1
+* clock bursts in series, so that no source toggles while the clock is stopped
+vclk1  clk_s  clk_n1 pulse 0 {vdd} {10n - edge/2}       {edge} {edge} {period/2 - edge} {period} 5
+vclk2  clk_n1 clk_n2 pulse 0 {vdd} {restart1 - edge/2}  {edge} {edge} {period/2 - edge} {period} 130
+vclk3  clk_n2 clk_n3 pulse 0 {vdd} {restart2 - edge/2}  {edge} {edge} {period/2 - edge} {period} 1
+vclk4  clk_n3 0      pulse 0 {vdd} {restart3 - edge/2}  {edge} {edge} {period/2 - edge} {period} 65
 
 * rail requests: 00 at reset, 10 slow ramp, 11 hold, 10 slow raise
 vslow  slow_s 0 {vdd}
-vpwr1  pwr1_s 0 pwl 0 0 80n 0 80.15n {vdd}
+vpwr1  pwr1_s 0 pwl 0 0 80n 0 {80n + edge} {vdd}
 vpwr0  pwr0_s 0 pwl 0 0 {restart1 + 128.5*period} 0 {restart1 + 128.5*period + edge} {vdd}
 + {restart2 - period/2} {vdd} {restart2 - period/2 + edge} 0
 
-* enables: every cycle in the first read-out, every other cycle in the second
-vce0   ce_r   0 pwl 0 0 {restart1 - period/2} 0 {restart1 - period/2 + edge} {vdd}
+* enables: through the first read-out and from the dummy of the second
+vce    ce_s   0 pwl 0 0 {restart1 - period/2} 0 {restart1 - period/2 + edge} {vdd}
 + {restart1 + 128.5*period} {vdd} {restart1 + 128.5*period + edge} 0
-vce1   ce_s   ce_r pulse 0 {vdd} {restart3 - 2.5*period} {edge} {edge} {period - edge} {2*period}
-vwe    we_s   0 pulse 0 {vdd} {restart1 + 1.5*period} {edge} {edge} {period - edge} {2*period}
++ {restart3 - period/2} 0 {restart3 - period/2 + edge} {vdd}
+vwe    we_s   0 pulse 0 {vdd} {restart1 + 1.5*period} {edge} {edge} {period - edge} {2*period} 64
 
-* address counter: word n from restart1 + (2n + 0.5) periods
-va0 a0_s 0 pulse 0 {vdd} {restart1 + 2.5*period}   {edge} {edge} {2*period - edge}   {4*period}
-va1 a1_s 0 pulse 0 {vdd} {restart1 + 4.5*period}   {edge} {edge} {4*period - edge}   {8*period}
-va2 a2_s 0 pulse 0 {vdd} {restart1 + 8.5*period}   {edge} {edge} {8*period - edge}   {16*period}
-va3 a3_s 0 pulse 0 {vdd} {restart1 + 16.5*period}  {edge} {edge} {16*period - edge}  {32*period}
-va4 a4_s 0 pulse 0 {vdd} {restart1 + 32.5*period}  {edge} {edge} {32*period - edge}  {64*period}
-va5 a5_s 0 pulse 0 {vdd} {restart1 + 64.5*period}  {edge} {edge} {64*period - edge}  {128*period}
+* first read-out: word n read at edge 2n+1 and written at edge 2n+2
+va0r1  a0_s  a0_r pulse 0 {vdd} {restart1 + 2.5*period}  {edge} {edge} {2*period - edge}  {4*period}   32
+va1r1  a1_s  a1_r pulse 0 {vdd} {restart1 + 4.5*period}  {edge} {edge} {4*period - edge}  {8*period}   16
+va2r1  a2_s  a2_r pulse 0 {vdd} {restart1 + 8.5*period}  {edge} {edge} {8*period - edge}  {16*period}  8
+va3r1  a3_s  a3_r pulse 0 {vdd} {restart1 + 16.5*period} {edge} {edge} {16*period - edge} {32*period}  4
+va4r1  a4_s  a4_r pulse 0 {vdd} {restart1 + 32.5*period} {edge} {edge} {32*period - edge} {64*period}  2
+va5r1  a5_s  a5_r pulse 0 {vdd} {restart1 + 64.5*period} {edge} {edge} {64*period - edge} {128*period} 1
+
+* second read-out: word n read at edge n+1
+va0r2  a0_r  0 pulse 0 {vdd} {restart3 + 1.5*period}  {edge} {edge} {period - edge}    {2*period}  32
+va1r2  a1_r  0 pulse 0 {vdd} {restart3 + 2.5*period}  {edge} {edge} {2*period - edge}  {4*period}  16
+va2r2  a2_r  0 pulse 0 {vdd} {restart3 + 4.5*period}  {edge} {edge} {4*period - edge}  {8*period}  8
+va3r2  a3_r  0 pulse 0 {vdd} {restart3 + 8.5*period}  {edge} {edge} {8*period - edge}  {16*period} 4
+va4r2  a4_r  0 pulse 0 {vdd} {restart3 + 16.5*period} {edge} {edge} {16*period - edge} {32*period} 2
+va5r2  a5_r  0 pulse 0 {vdd} {restart3 + 32.5*period} {edge} {edge} {32*period - edge} {64*period} 1
 
 * complement write: the chip's logic feeds the read word back inverted
 xinv0 q0 vss vss vdd vdd d0 sky130_fd_sc_hd__inv_1
@@ -81,22 +88,20 @@ xinv3 q3 vss vss vdd vdd d3 sky130_fd_sc_hd__inv_1
 .save v(xdut.xarray.xr14c0.q) v(xdut.xarray.xr14c1.q) v(xdut.xarray.xr14c2.q) v(xdut.xarray.xr14c3.q) v(xdut.xarray.xr14c4.q) v(xdut.xarray.xr14c5.q) v(xdut.xarray.xr14c6.q) v(xdut.xarray.xr14c7.q) v(xdut.xarray.xr14c8.q) v(xdut.xarray.xr14c9.q) v(xdut.xarray.xr14c10.q) v(xdut.xarray.xr14c11.q) v(xdut.xarray.xr14c12.q) v(xdut.xarray.xr14c13.q) v(xdut.xarray.xr14c14.q) v(xdut.xarray.xr14c15.q)
 .save v(xdut.xarray.xr15c0.q) v(xdut.xarray.xr15c1.q) v(xdut.xarray.xr15c2.q) v(xdut.xarray.xr15c3.q) v(xdut.xarray.xr15c4.q) v(xdut.xarray.xr15c5.q) v(xdut.xarray.xr15c6.q) v(xdut.xarray.xr15c7.q) v(xdut.xarray.xr15c8.q) v(xdut.xarray.xr15c9.q) v(xdut.xarray.xr15c10.q) v(xdut.xarray.xr15c11.q) v(xdut.xarray.xr15c12.q) v(xdut.xarray.xr15c13.q) v(xdut.xarray.xr15c14.q) v(xdut.xarray.xr15c15.q)
 .save v(q0) v(q1) v(q2) v(q3) v(xdut.vvdd) v(vref)
+.save v(q0) v(q1) v(q2) v(q3) v(xdut.vvdd) v(vref)
 
 .option klu gmin=1e-15
 .control
 set noaskquit
-let laps = 40
-let period = 20e-9
-let restart1 = 10e-9 + period * ceil(200e-6 / period)
-let restart2 = restart1 + 129 * period + 30e-6
-let restart3 = restart1 + (128 * laps + 1) * period
-let tstop = restart3 + 128 * period
-let sample_up = restart1 - 0.6 * period
+let sample_up      = restart1 - 0.6 * period
 let sample_written = restart1 + 128.9 * period
-let sample_raised = restart3 - 2.6 * period
-let sample_hold = restart2 - period
+let sample_hold    = restart2 - period
+let sample_raised  = restart3 - 0.6 * period
+let tstop          = restart3 + 66 * period
 
-tran 2n $&tstop 0 5n
+* The step is left to the truncation error: a small tmax would force points
+* through the ramp, the hold and the raise.
+tran 1n $&tstop 0 1u
 
 * a transient that stops early voids the run
 let t_end = time[length(time) - 1]
@@ -128,7 +133,7 @@ while r lt 16
     set bb = $&b
     let word = 4 * r + c % 4
     let read1 = restart1 + (2 * word + 1.75) * period
-    let read2 = restart3 + (2 * word + 0.75) * period
+    let read2 = restart3 + (word + 1.75) * period
 
     let value = -1
     meas tran value find v(xdut.xarray.xr{$rr}c{$cc}.q) at=$&sample_up

@@ -94,7 +94,18 @@ rpwl13  WL13   VVSS 2k
 rpwl14  WL14   VVSS 2k
 rpwl15  WL15   VVSS 2k
 
-.nodeset v(VVDD)={vref}
+* Nodesets from a settled hold. Without them dynamic gmin stepping fails on
+* the rail switch's latches and true gmin stepping takes about 100 CPU-s.
+* Inner nodes get one line each and a plain value: ngspice only warns about a
+* missing node (a flattened core) on such a line, and stops on any other.
+.nodeset v(VVDD)={vref} v(xcore.HGATE)=0.79
+.nodeset v(xcore.xhold.OUTI)=0.79
+.nodeset v(xcore.xrail.sense_h)=1.7
+.nodeset v(xcore.xrail.pre_done_h)=1.7
+.nodeset v(xcore.xrail.pre_wait_h)=0
+.nodeset v(xcore.xrail.hdr_req)=0
+.nodeset v(xcore.xrail.hdr_go)=0
+.nodeset v(xcore.xrail.mph_g)=1.7
 .control
 save v(VVDD) v(VREF) v(xcore.HGATE)
 op

@@ -44,7 +44,7 @@ xbhold_en  shold_en   0 0 VDD VDD HOLD_EN  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 xbias VDD 0 IREF NBIAS labis_bias
 xrail VDD 0 VVDD VVSS NBIAS HGATE HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_rail
-xhold VDD 0 VREF VVDD NBIAS HOUT HOLD_EN labis_hold_ota
+xhold VDD 0 VREF VVDD NBIAS HOUT HOLD_EN SLOWH_EN labis_hold_ota
 vprobe HOUT HGATE dc 0 ac 1
 iprobe 0    HOUT  dc 0 ac 0
 
@@ -104,7 +104,10 @@ rpwl13  WL13   VVSS 2k
 rpwl14  WL14   VVSS 2k
 rpwl15  WL15   VVSS 2k
 
-.nodeset v(VVDD)={vref}
+* nodesets from a settled hold, as in the hold bench
+.nodeset v(VVDD)={vref} v(HGATE)=0.79 v(HOUT)=0.79
+.nodeset v(xrail.sense_h)=1.7 v(xrail.pre_done_h)=1.7 v(xrail.pre_wait_h)=0
+.nodeset v(xrail.hdr_req)=0 v(xrail.hdr_go)=0 v(xrail.mph_g)=1.7
 .control
 save v(VVDD) v(VREF) v(HOUT) i(vprobe)
 op

@@ -5,10 +5,13 @@
 * ------------------------------------------------------------------------------
 * Supply model
 * ------------------------------------------------------------------------------
+* The grid's 200 pF carries its series resistance, which damps the 1 nH;
+* undamped, the supply rings at every edge and costs time points.
 vsupply  vsource 0     {vdd}
 rsupply  vsource vfeed 0.5
 lsupply  vfeed   vdd   1n
-csupply  vdd     0     200p
+csupply  vdd     vesr  200p
+resr     vesr    0     2
 vground  vss     0     0
 
 * ------------------------------------------------------------------------------

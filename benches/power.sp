@@ -83,7 +83,7 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 .control
 set noaskquit
 save i(vsupply) v(vsource)
-tran 0.2n 1020n
+tran 1n 1020n
 
 * a transient that stops early voids the run
 let t_end = time[length(time) - 1]

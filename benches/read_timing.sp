@@ -65,7 +65,8 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 .option klu
 .control
 set noaskquit
-save v(clk) v(q0) v(q1) v(q2) v(q3)
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.sae) v(xdut.dl0) v(xdut.dlb0) v(xdut.dl1) v(xdut.dlb1)
++ v(xdut.dl2) v(xdut.dlb2) v(xdut.dl3) v(xdut.dlb3)
 tran 1n 720n
 
 * a transient that stops early voids the run
@@ -99,7 +100,42 @@ while bit lt 4
   let bit = bit + 1
 end
 let clock_to_data_ns = worst * 1e9
+
+* data-line split at sense enable, signed towards the data read
+let sense_level = 0.5 * vecmax(v(xdut.sae))
+let min_split = 10
+let worst_read = 0
+let worst_bit = 0
+set read_edges = ( 560 600 660 )
+let sensed = 0
+foreach edge $read_edges
+  let edge_time = $edge * 1e-9
+  let expected = ($edge eq 560) + ($edge eq 660)
+  let sense_time = 0
+  meas tran sense_time when v(xdut.sae)=$&sense_level rise=1 td=$&edge_time
+  let sensed = sensed + (sense_time gt edge_time) * (sense_time lt edge_time + 10e-9)
+  let bit = 0
+  while bit lt 4
+    set b = $&bit
+    meas tran dl_at find v(xdut.dl{$b}) at=$&sense_time
+    meas tran dlb_at find v(xdut.dlb{$b}) at=$&sense_time
+    let split = (dl_at - dlb_at) * (2 * expected - 1)
+    if split lt min_split
+      let min_split = split
+      let worst_read = $edge
+      let worst_bit = bit
+    end
+    let bit = bit + 1
+  end
+end
+let min_split_mv = 1000 * min_split
 echo "clock_to_data_ns = $&clock_to_data_ns"
 echo "wrong_reads = $&wrong"
+if sensed eq 3
+  echo "smallest split: read at $&worst_read ns, bit $&worst_bit"
+  echo "min_split_mv = $&min_split_mv"
+else
+  echo "sense enable missing in a read"
+end
 .endc
 .end

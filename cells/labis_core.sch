@@ -36,6 +36,7 @@ C {lab_pin.sym} -300 380 0 0 {name=l20 lab=VVDD}
 C {lab_pin.sym} -300 400 0 0 {name=l21 lab=NBIAS}
 C {lab_pin.sym} -300 420 0 0 {name=l22 lab=HGATE}
 C {lab_pin.sym} -300 440 0 0 {name=l23 lab=HOLD_EN}
+C {lab_pin.sym} -300 460 0 0 {name=l24 lab=SLOWH_EN}
 C {iopin.sym} -600 -300 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -600 -260 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -600 -220 0 1 {name=p3 lab=VVDD}

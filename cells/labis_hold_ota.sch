@@ -7,15 +7,15 @@ E {}
 T {==========================================================
 labis_hold_ota.sch        PMOS-input folded-cascode hold amplifier
 ==========================================================} -420 -520 0 0 0.35 0.35 {}
-T {enable inverter: logic sizes} -420 -380 0 0 0.2 0.2 {}
+T {bias enable inverter: logic sizes} -420 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=MPINV L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -320 -300 0 0 {name=l2 lab=HOLD_EN}
-C {lab_pin.sym} -280 -270 0 1 {name=l3 lab=HOLD_ENB}
+C {lab_pin.sym} -320 -300 0 0 {name=l2 lab=bias_on}
+C {lab_pin.sym} -280 -270 0 1 {name=l3 lab=bias_off}
 C {lab_pin.sym} -280 -300 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -300 0 0 {name=MNINV L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=HOLD_ENB}
-C {lab_pin.sym} -120 -300 0 0 {name=l6 lab=HOLD_EN}
+C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=bias_off}
+C {lab_pin.sym} -120 -300 0 0 {name=l6 lab=bias_on}
 C {lab_pin.sym} -80 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -80 -300 0 1 {name=l8 lab=VSS}
 T {input pair: W*L 40 um2 each for offset, weak inversion at 0.1 uA a side; bodies on the tail node} -420 -200 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} -80 90 0 1 {name=l23 lab=PBE}
 C {lab_pin.sym} -80 60 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 100 60 0 0 {name=MNBE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l25 lab=PBE}
-C {lab_pin.sym} 80 60 0 0 {name=l26 lab=HOLD_EN}
+C {lab_pin.sym} 80 60 0 0 {name=l26 lab=bias_on}
 C {lab_pin.sym} 120 90 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 120 60 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 60 0 0 {name=MPB L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -166,44 +166,44 @@ C {lab_pin.sym} 320 810 0 1 {name=l119 lab=PCE}
 C {lab_pin.sym} 320 780 0 1 {name=l120 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 780 0 0 {name=MNCE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 1 {name=l121 lab=PCE}
-C {lab_pin.sym} 480 780 0 0 {name=l122 lab=HOLD_EN}
+C {lab_pin.sym} 480 780 0 0 {name=l122 lab=bias_on}
 C {lab_pin.sym} 520 810 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 520 780 0 1 {name=l124 lab=VSS}
 T {power-down: bias and output pulled to off; L 1 keeps their leakage out of the 0.1 uA branches at 105 C} -420 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 960 0 0 {name=MPRB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 930 0 1 {name=l125 lab=VDD}
-C {lab_pin.sym} -320 960 0 0 {name=l126 lab=HOLD_EN}
+C {lab_pin.sym} -320 960 0 0 {name=l126 lab=bias_on}
 C {lab_pin.sym} -280 990 0 1 {name=l127 lab=PBIAS}
 C {lab_pin.sym} -280 960 0 1 {name=l128 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -100 960 0 0 {name=MPRX L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 930 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} -120 960 0 0 {name=l130 lab=HOLD_EN}
+C {lab_pin.sym} -120 960 0 0 {name=l130 lab=bias_on}
 C {lab_pin.sym} -80 990 0 1 {name=l131 lab=X}
 C {lab_pin.sym} -80 960 0 1 {name=l132 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 100 960 0 0 {name=MPRO L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 930 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 80 960 0 0 {name=l134 lab=HOLD_EN}
+C {lab_pin.sym} 80 960 0 0 {name=l134 lab=bias_on}
 C {lab_pin.sym} 120 990 0 1 {name=l135 lab=OUTI}
 C {lab_pin.sym} 120 960 0 1 {name=l136 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 300 960 0 0 {name=MNRF L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l137 lab=NFOLD}
-C {lab_pin.sym} 280 960 0 0 {name=l138 lab=HOLD_ENB}
+C {lab_pin.sym} 280 960 0 0 {name=l138 lab=bias_off}
 C {lab_pin.sym} 320 990 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 320 960 0 1 {name=l140 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 960 0 0 {name=MNRN L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 930 0 1 {name=l141 lab=NCAS}
-C {lab_pin.sym} 480 960 0 0 {name=l142 lab=HOLD_ENB}
+C {lab_pin.sym} 480 960 0 0 {name=l142 lab=bias_off}
 C {lab_pin.sym} 520 990 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 520 960 0 1 {name=l144 lab=VSS}
 T {output gate to HGATE: wide PMOS side, since HGATE sits about 1 V below VDD} -420 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1140 0 0 {name=MNTG L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 1110 0 1 {name=l145 lab=OUTI}
-C {lab_pin.sym} -320 1140 0 0 {name=l146 lab=HOLD_EN}
+C {lab_pin.sym} -320 1140 0 0 {name=l146 lab=hold_on}
 C {lab_pin.sym} -280 1170 0 1 {name=l147 lab=HGATE}
 C {lab_pin.sym} -280 1140 0 1 {name=l148 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -100 1140 0 0 {name=MPTG L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 1110 0 1 {name=l149 lab=HGATE}
-C {lab_pin.sym} -120 1140 0 0 {name=l150 lab=HOLD_ENB}
+C {lab_pin.sym} -120 1140 0 0 {name=l150 lab=hold_off}
 C {lab_pin.sym} -80 1170 0 1 {name=l151 lab=OUTI}
 C {lab_pin.sym} -80 1140 0 1 {name=l152 lab=VDD}
 C {iopin.sym} -400 1280 0 1 {name=p1 lab=VDD}
@@ -213,3 +213,36 @@ C {iopin.sym} -400 1400 0 1 {name=p4 lab=VVDD}
 C {iopin.sym} -400 1440 0 1 {name=p5 lab=NBIAS}
 C {iopin.sym} -400 1480 0 1 {name=p6 lab=HGATE}
 C {iopin.sym} -400 1520 0 1 {name=p7 lab=HOLD_EN}
+C {iopin.sym} -400 1560 0 1 {name=p8 lab=SLOWH_EN}
+T {hold exit: the amplifier keeps HGATE about 20 ns after HOLD_EN falls (100 kOhm, 200 fF), until the slow driver holds it} 1260 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RHX W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 -330 0 1 {name=l901 lab=HOLD_EN}
+C {lab_pin.sym} 1300 -270 0 1 {name=l902 lab=hold_dly}
+C {lab_pin.sym} 1280 -300 0 0 {name=l903 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -300 0 0 {name=CHX model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 -330 0 1 {name=l904 lab=hold_dly}
+C {lab_pin.sym} 1560 -270 0 1 {name=l905 lab=VSS}
+C {cells/labis_logic_or2_1.sym} 1820 -300 0 0 {name=xhold_on}
+C {lab_pin.sym} 1760 -320 0 0 {name=l906 lab=HOLD_EN}
+C {lab_pin.sym} 1760 -280 0 0 {name=l907 lab=hold_dly}
+C {lab_pin.sym} 1880 -300 0 1 {name=l908 lab=hold_on}
+C {lab_pin.sym} 1810 -230 0 0 {name=l909 lab=VSS}
+C {lab_pin.sym} 1830 -230 0 0 {name=l910 lab=VSS}
+C {lab_pin.sym} 1810 -370 0 0 {name=l911 lab=VDD}
+C {lab_pin.sym} 1830 -370 0 0 {name=l912 lab=VDD}
+T {the bias stays on through the slow raise after hold: switching the 40 um input pair off pulls VVDD down through its gate capacitance} 1260 20 0 0 0.2 0.2 {}
+C {cells/labis_logic_or2_1.sym} 1300 100 0 0 {name=xbias_on}
+C {lab_pin.sym} 1240 80 0 0 {name=l951 lab=hold_on}
+C {lab_pin.sym} 1240 120 0 0 {name=l952 lab=SLOWH_EN}
+C {lab_pin.sym} 1360 100 0 1 {name=l953 lab=bias_on}
+C {lab_pin.sym} 1290 170 0 0 {name=l954 lab=VSS}
+C {lab_pin.sym} 1310 170 0 0 {name=l955 lab=VSS}
+C {lab_pin.sym} 1290 30 0 0 {name=l956 lab=VDD}
+C {lab_pin.sym} 1310 30 0 0 {name=l957 lab=VDD}
+C {cells/labis_logic_inv_1.sym} 1560 100 0 0 {name=xhold_off}
+C {lab_pin.sym} 1520 100 0 0 {name=l958 lab=hold_on}
+C {lab_pin.sym} 1600 100 0 1 {name=l959 lab=hold_off}
+C {lab_pin.sym} 1550 170 0 0 {name=l960 lab=VSS}
+C {lab_pin.sym} 1570 170 0 0 {name=l961 lab=VSS}
+C {lab_pin.sym} 1550 30 0 0 {name=l962 lab=VDD}
+C {lab_pin.sym} 1570 30 0 0 {name=l963 lab=VDD}

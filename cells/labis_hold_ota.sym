@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 140 80 140 {}
-L 4 -80 -20 -80 140 {}
-L 4 80 -20 80 140 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -31,6 +31,9 @@ B 5 -102.5 97.5 -97.5 102.5 {name=HGATE dir=inout}
 T {HGATE} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=HOLD_EN dir=inout}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=SLOWH_EN dir=inout}
+T {SLOWH_EN} -75 134 0 0 0.15 0.15 {}
 T {HOLD_EN} -75 114 0 0 0.15 0.15 {}
 T {@symname} 0 -45 0 0 0.25 0.25 {hcenter=true}
 T {@name} 85 -40 0 0 0.2 0.2 {}

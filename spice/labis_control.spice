@@ -5,7 +5,7 @@
 .subckt labis_control VDD VSS VVSS CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 PWR0 PWR1 SLOW
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PCH_B PARK PARK_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN DIN0 DIN1 DIN2 DIN3 SAE
-+ HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN
++ RWL READY HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN
 
 * ------------------------------------------------------------------------------
 * Clock
@@ -13,14 +13,9 @@
 xclock_reg_buf          CLK                                      VSS VSS VDD VDD clock_reg              sky130_fd_sc_hd__clkbuf_8
 xclock_gate_buf         CLK                                      VSS VSS VDD VDD clock_gate             sky130_fd_sc_hd__clkbuf_2
 
-* CLK_D trails CLK by about 0.55 ns, after the address registers and decode
+* CLK_D trails CLK by about 0.55 ns, so that the row decode has settled
 xclock_delay1           clock_gate                               VSS VSS VDD VDD clock_delay1           sky130_fd_sc_hd__dlygate4sd3_1
 xclock_delay2           clock_delay1                             VSS VSS VDD VDD clock_delayed          sky130_fd_sc_hd__dlymetal6s2s_1
-
-* CLK_S sets sense enable at about 1.5 ns after CLK
-xclock_sense1           clock_delayed                            VSS VSS VDD VDD clock_sense1           sky130_fd_sc_hd__dlygate4sd3_1
-xclock_sense2           clock_sense1                             VSS VSS VDD VDD clock_sense2           sky130_fd_sc_hd__dlygate4sd1_1
-xclock_sense3           clock_sense2                             VSS VSS VDD VDD clock_sense            sky130_fd_sc_hd__dlygate4sd1_1
 
 * ------------------------------------------------------------------------------
 * Input registers
@@ -40,185 +35,98 @@ xdata_reg3              clock_reg D3                             VSS VSS VDD VDD
 * ------------------------------------------------------------------------------
 * Power state
 * ------------------------------------------------------------------------------
-* requested state
-xpwr0_inv               PWR0                                     VSS VSS VDD VDD pwr0_n                 sky130_fd_sc_hd__inv_1
-xpwr1_inv               PWR1                                     VSS VSS VDD VDD pwr1_n                 sky130_fd_sc_hd__inv_1
-xrequest_on             PWR1 pwr0_n                              VSS VSS VDD VDD request_on             sky130_fd_sc_hd__and2_1
-xrequest_hold           PWR1 PWR0                                VSS VSS VDD VDD request_hold           sky130_fd_sc_hd__and2_1
+* The rail enables are the state. Each is a register of its own, so every
+* enable changes once on the clock edge and never glitches. The core orders
+* its own switches. Footer, equalizer and park are stored inverted, so that
+* registers that power up at zero give off-low.
 
-* next state
-xstay_on                request_on state_on                      VSS VSS VDD VDD stay_on                sky130_fd_sc_hd__and2_1
-xnext_hold              state_on state_hold request_hold         VSS VSS VDD VDD next_hold              sky130_fd_sc_hd__o21a_1
-xhigh_ready             pwr1_n off_low count5                    VSS VSS VDD VDD high_ready             sky130_fd_sc_hd__and3_1
-xnext_high              state_high high_ready PWR0               VSS VSS VDD VDD next_high              sky130_fd_sc_hd__o21a_1
-xnext_released          released CE stay_on                      VSS VSS VDD VDD next_released          sky130_fd_sc_hd__o21a_1
-xnext_access            stay_on released CE                      VSS VSS VDD VDD next_access            sky130_fd_sc_hd__and3_1
-xnext_from_high         state_high from_high state_on            VSS VSS VDD VDD next_from_high         sky130_fd_sc_hd__mux2_1
-xnext_from_hold         state_hold from_hold state_on            VSS VSS VDD VDD next_from_hold         sky130_fd_sc_hd__mux2_1
-xnext_ramp_slow         SLOW ramp_slow state_on                  VSS VSS VDD VDD next_ramp_slow         sky130_fd_sc_hd__mux2_1
+* requests
+xrequest_on             PWR0 PWR1                                VSS VSS VDD VDD request_on             sky130_fd_sc_hd__and2b_1
+xnext_hold              PWR1 PWR0 eq_n                           VSS VSS VDD VDD next_hold              sky130_fd_sc_hd__and3_1
+xnext_eq                request_on next_hold                     VSS VSS VDD VDD next_eq_n              sky130_fd_sc_hd__or2_1
 
-* next rail targets
-xnext_clear             request_on next_hold                     VSS VSS VDD VDD next_clear             sky130_fd_sc_hd__nor2_1
-xnext_park              request_on next_released                 VSS VSS VDD VDD next_park              sky130_fd_sc_hd__nand2_1
-xheader_fast            next_from_hold next_ramp_slow            VSS VSS VDD VDD header_fast            sky130_fd_sc_hd__nor2_1
-xheader_on              next_released next_from_high header_fast VSS VSS VDD VDD header_on              sky130_fd_sc_hd__or3_1
-xnext_header            next_high header_on request_on           VSS VSS VDD VDD next_header            sky130_fd_sc_hd__mux2_1
-xnext_high_inv          next_high                                VSS VSS VDD VDD next_high_n            sky130_fd_sc_hd__inv_1
-xfooter_fast            next_from_high next_ramp_slow            VSS VSS VDD VDD footer_fast            sky130_fd_sc_hd__nand2_1
-xfooter_on              next_released footer_fast                VSS VSS VDD VDD footer_on              sky130_fd_sc_hd__or2_1
-xnext_footer            next_high_n footer_on request_on         VSS VSS VDD VDD next_footer            sky130_fd_sc_hd__mux2_1
-xslow_kind              next_from_hold next_ramp_slow            VSS VSS VDD VDD slow_kind              sky130_fd_sc_hd__or2_1
-xnext_slow              next_released request_on slow_kind       VSS VSS VDD VDD next_slow              sky130_fd_sc_hd__and3b_1
+* slow ramps: slow header from off-low or hold, slow footer from off-high
+xslowh_from_low         eq_n hdr SLOW                            VSS VSS VDD VDD slowh_from_low         sky130_fd_sc_hd__nor3b_1
+xslowh_keep             CE slowh                                 VSS VSS VDD VDD slowh_keep             sky130_fd_sc_hd__and2b_1
+xnext_slowh             hold slowh_from_low slowh_keep request_on VSS VSS VDD VDD next_slowh            sky130_fd_sc_hd__o31a_1
+xslowf_from_high        eq_n hdr SLOW                            VSS VSS VDD VDD slowf_from_high        sky130_fd_sc_hd__and3b_1
+xslowf_keep             CE slowf                                 VSS VSS VDD VDD slowf_keep             sky130_fd_sc_hd__and2b_1
+xnext_slowf             slowf_from_high slowf_keep request_on    VSS VSS VDD VDD next_slowf             sky130_fd_sc_hd__o21a_1
+
+* off-high: held, or entered from an off-low cleared for t_clear
+xin_high                eq_n hdr                                 VSS VSS VDD VDD in_high                sky130_fd_sc_hd__and2b_1
+xhigh_ready             PWR1 cleared count5                      VSS VSS VDD VDD high_ready             sky130_fd_sc_hd__and3b_1
+xnext_high              in_high high_ready PWR0                  VSS VSS VDD VDD next_high              sky130_fd_sc_hd__o21a_1
+
+* main switches
+xheader_on              next_slowh request_on                    VSS VSS VDD VDD header_on              sky130_fd_sc_hd__and2b_1
+xnext_header            next_high header_on                      VSS VSS VDD VDD next_header            sky130_fd_sc_hd__or2_1
+xnext_footer            next_high next_slowf                     VSS VSS VDD VDD next_footer_n          sky130_fd_sc_hd__or2_1
+
+* park release on the first enabled cycle after a ramp, accesses after it
+xin_on                  hold eq_n                                VSS VSS VDD VDD in_on                  sky130_fd_sc_hd__and2b_1
+xnext_release           park_n CE request_on in_on               VSS VSS VDD VDD next_park_n            sky130_fd_sc_hd__o211a_1
+xnext_access            request_on park_n CE                     VSS VSS VDD VDD next_access            sky130_fd_sc_hd__and3_1
 
 * state registers
-* Footer, clear and park are stored inverted, so that registers that power up
-* at zero give off-low and both rails are held from the first instant.
-xon_reg                 clock_reg request_on                     VSS VSS VDD VDD state_on               sky130_fd_sc_hd__dfxtp_1
-xhold_reg               clock_reg next_hold                      VSS VSS VDD VDD state_hold             sky130_fd_sc_hd__dfxtp_1
-xhigh_reg               clock_reg next_high                      VSS VSS VDD VDD state_high             sky130_fd_sc_hd__dfxtp_1
-xreleased_reg           clock_reg next_released                  VSS VSS VDD VDD released               sky130_fd_sc_hd__dfxtp_1
+xheader_reg             clock_reg next_header                    VSS VSS VDD VDD hdr                    sky130_fd_sc_hd__dfxtp_1
+xfooter_reg             clock_reg next_footer_n                  VSS VSS VDD VDD ftr_n                  sky130_fd_sc_hd__dfxtp_1
+xequalize_reg           clock_reg next_eq_n                      VSS VSS VDD VDD eq_n                   sky130_fd_sc_hd__dfxtp_1
+xslowh_reg              clock_reg next_slowh                     VSS VSS VDD VDD slowh                  sky130_fd_sc_hd__dfxtp_1
+xslowf_reg              clock_reg next_slowf                     VSS VSS VDD VDD slowf                  sky130_fd_sc_hd__dfxtp_1
+xhold_reg               clock_reg next_hold                      VSS VSS VDD VDD hold                   sky130_fd_sc_hd__dfxtp_1
+xpark_reg               clock_reg next_park_n                    VSS VSS VDD VDD park_n                 sky130_fd_sc_hd__dfxtp_1
 xaccess_reg             clock_reg next_access                    VSS VSS VDD VDD access                 sky130_fd_sc_hd__dfxtp_1
-xfrom_high_reg          clock_reg next_from_high                 VSS VSS VDD VDD from_high              sky130_fd_sc_hd__dfxtp_1
-xfrom_hold_reg          clock_reg next_from_hold                 VSS VSS VDD VDD from_hold              sky130_fd_sc_hd__dfxtp_1
-xramp_slow_reg          clock_reg next_ramp_slow                 VSS VSS VDD VDD ramp_slow              sky130_fd_sc_hd__dfxtp_1
-xclear_store_inv        next_clear                               VSS VSS VDD VDD next_clear_n            sky130_fd_sc_hd__inv_1
-xclear_reg              clock_reg next_clear_n                   VSS VSS VDD VDD clear_off target_clear  sky130_fd_sc_hd__dfxbp_1
-xpark_store_inv         next_park                                VSS VSS VDD VDD next_park_n             sky130_fd_sc_hd__inv_1
-xpark_reg               clock_reg next_park_n                    VSS VSS VDD VDD park_off target_park    sky130_fd_sc_hd__dfxbp_1
-xheader_reg             clock_reg next_header                    VSS VSS VDD VDD target_header          sky130_fd_sc_hd__dfxtp_1
-xfooter_store_inv       next_footer                              VSS VSS VDD VDD next_footer_n           sky130_fd_sc_hd__inv_1
-xfooter_reg             clock_reg next_footer_n                  VSS VSS VDD VDD footer_off target_footer sky130_fd_sc_hd__dfxbp_1
-xslow_reg               clock_reg next_slow                      VSS VSS VDD VDD target_slow            sky130_fd_sc_hd__dfxtp_1
 
-xoff_low                state_on state_hold state_high           VSS VSS VDD VDD off_low                sky130_fd_sc_hd__nor3_1
+* Wordlines rise one edge after the equalizer is enabled, once the rail
+* switch has opened, so that a cleared row never fights a powered cell.
+xclear_reg              clock_reg eq_n                           VSS VSS VDD VDD clear_late_n           sky130_fd_sc_hd__dfxtp_1
+
+* rail enables
+xfooter_enable          ftr_n                                    VSS VSS VDD VDD FTR_EN                 sky130_fd_sc_hd__inv_1
+xequalize_enable        eq_n                                     VSS VSS VDD VDD EQ_EN                  sky130_fd_sc_hd__inv_1
+xheader_enable          hdr                                      VSS VSS VDD VDD HDR_EN                 sky130_fd_sc_hd__buf_1
+xslowh_enable           slowh                                    VSS VSS VDD VDD SLOWH_EN               sky130_fd_sc_hd__buf_1
+xslowf_enable           slowf                                    VSS VSS VDD VDD SLOWF_EN               sky130_fd_sc_hd__buf_1
+xhold_enable            hold                                     VSS VSS VDD VDD HOLD_EN                sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Clear counter
 * ------------------------------------------------------------------------------
-* Counts CLK edges in off-low and saturates at 32, so it settles from any power-up value.
-xcount_enable           count5                                   VSS VSS VDD VDD carry0                 sky130_fd_sc_hd__inv_1
-xcount_add0             count0 carry0                            VSS VSS VDD VDD carry1 sum0            sky130_fd_sc_hd__ha_1
-xcount_add1             count1 carry1                            VSS VSS VDD VDD carry2 sum1            sky130_fd_sc_hd__ha_1
-xcount_add2             count2 carry2                            VSS VSS VDD VDD carry3 sum2            sky130_fd_sc_hd__ha_1
-xcount_add3             count3 carry3                            VSS VSS VDD VDD carry4 sum3            sky130_fd_sc_hd__ha_1
-xcount_add4             count4 carry4                            VSS VSS VDD VDD carry5 sum4            sky130_fd_sc_hd__ha_1
-xcount_hold5            count5 carry5                            VSS VSS VDD VDD sum5                   sky130_fd_sc_hd__or2_1
-xcount_gate0            off_low sum0                             VSS VSS VDD VDD next_count0            sky130_fd_sc_hd__and2_1
-xcount_gate1            off_low sum1                             VSS VSS VDD VDD next_count1            sky130_fd_sc_hd__and2_1
-xcount_gate2            off_low sum2                             VSS VSS VDD VDD next_count2            sky130_fd_sc_hd__and2_1
-xcount_gate3            off_low sum3                             VSS VSS VDD VDD next_count3            sky130_fd_sc_hd__and2_1
-xcount_gate4            off_low sum4                             VSS VSS VDD VDD next_count4            sky130_fd_sc_hd__and2_1
-xcount_gate5            off_low sum5                             VSS VSS VDD VDD next_count5            sky130_fd_sc_hd__and2_1
-xcount_reg0             clock_reg next_count0                    VSS VSS VDD VDD count0                 sky130_fd_sc_hd__dfxtp_1
-xcount_reg1             clock_reg next_count1                    VSS VSS VDD VDD count1                 sky130_fd_sc_hd__dfxtp_1
-xcount_reg2             clock_reg next_count2                    VSS VSS VDD VDD count2                 sky130_fd_sc_hd__dfxtp_1
-xcount_reg3             clock_reg next_count3                    VSS VSS VDD VDD count3                 sky130_fd_sc_hd__dfxtp_1
-xcount_reg4             clock_reg next_count4                    VSS VSS VDD VDD count4                 sky130_fd_sc_hd__dfxtp_1
-xcount_reg5             clock_reg next_count5                    VSS VSS VDD VDD count5                 sky130_fd_sc_hd__dfxtp_1
-
-* ------------------------------------------------------------------------------
-* Step delays
-* ------------------------------------------------------------------------------
-* Each step is six dlygate4sd3 (about 2.4 ns at tt, 1.7 ns at ff), so every
-* break-before-make gap clears 1 ns at the fast corner.
-xclear_delay1_1         target_clear                             VSS VSS VDD VDD clear_d1_1             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay1_2         clear_d1_1                               VSS VSS VDD VDD clear_d1_2             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay1_3         clear_d1_2                               VSS VSS VDD VDD clear_d1_3             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay1_4         clear_d1_3                               VSS VSS VDD VDD clear_d1_4             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay1_5         clear_d1_4                               VSS VSS VDD VDD clear_d1_5             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay1_6         clear_d1_5                               VSS VSS VDD VDD clear_d1               sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_1         clear_d1                                 VSS VSS VDD VDD clear_d2_1             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_2         clear_d2_1                               VSS VSS VDD VDD clear_d2_2             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_3         clear_d2_2                               VSS VSS VDD VDD clear_d2_3             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_4         clear_d2_3                               VSS VSS VDD VDD clear_d2_4             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_5         clear_d2_4                               VSS VSS VDD VDD clear_d2_5             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay2_6         clear_d2_5                               VSS VSS VDD VDD clear_d2               sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_1         clear_d2                                 VSS VSS VDD VDD clear_d3_1             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_2         clear_d3_1                               VSS VSS VDD VDD clear_d3_2             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_3         clear_d3_2                               VSS VSS VDD VDD clear_d3_3             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_4         clear_d3_3                               VSS VSS VDD VDD clear_d3_4             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_5         clear_d3_4                               VSS VSS VDD VDD clear_d3_5             sky130_fd_sc_hd__dlygate4sd3_1
-xclear_delay3_6         clear_d3_5                               VSS VSS VDD VDD clear_d3               sky130_fd_sc_hd__dlygate4sd3_1
-
-xheader_delay1_1        target_header                            VSS VSS VDD VDD header_d1_1            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay1_2        header_d1_1                              VSS VSS VDD VDD header_d1_2            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay1_3        header_d1_2                              VSS VSS VDD VDD header_d1_3            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay1_4        header_d1_3                              VSS VSS VDD VDD header_d1_4            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay1_5        header_d1_4                              VSS VSS VDD VDD header_d1_5            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay1_6        header_d1_5                              VSS VSS VDD VDD header_d1              sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_1        header_d1                                VSS VSS VDD VDD header_d2_1            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_2        header_d2_1                              VSS VSS VDD VDD header_d2_2            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_3        header_d2_2                              VSS VSS VDD VDD header_d2_3            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_4        header_d2_3                              VSS VSS VDD VDD header_d2_4            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_5        header_d2_4                              VSS VSS VDD VDD header_d2_5            sky130_fd_sc_hd__dlygate4sd3_1
-xheader_delay2_6        header_d2_5                              VSS VSS VDD VDD header_d2              sky130_fd_sc_hd__dlygate4sd3_1
-
-xfooter_delay1_1        target_footer                            VSS VSS VDD VDD footer_d1_1            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay1_2        footer_d1_1                              VSS VSS VDD VDD footer_d1_2            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay1_3        footer_d1_2                              VSS VSS VDD VDD footer_d1_3            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay1_4        footer_d1_3                              VSS VSS VDD VDD footer_d1_4            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay1_5        footer_d1_4                              VSS VSS VDD VDD footer_d1_5            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay1_6        footer_d1_5                              VSS VSS VDD VDD footer_d1              sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_1        footer_d1                                VSS VSS VDD VDD footer_d2_1            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_2        footer_d2_1                              VSS VSS VDD VDD footer_d2_2            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_3        footer_d2_2                              VSS VSS VDD VDD footer_d2_3            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_4        footer_d2_3                              VSS VSS VDD VDD footer_d2_4            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_5        footer_d2_4                              VSS VSS VDD VDD footer_d2_5            sky130_fd_sc_hd__dlygate4sd3_1
-xfooter_delay2_6        footer_d2_5                              VSS VSS VDD VDD footer_d2              sky130_fd_sc_hd__dlygate4sd3_1
-
-xslow_delay1_1          target_slow                              VSS VSS VDD VDD slow_d1_1              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay1_2          slow_d1_1                                VSS VSS VDD VDD slow_d1_2              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay1_3          slow_d1_2                                VSS VSS VDD VDD slow_d1_3              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay1_4          slow_d1_3                                VSS VSS VDD VDD slow_d1_4              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay1_5          slow_d1_4                                VSS VSS VDD VDD slow_d1_5              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay1_6          slow_d1_5                                VSS VSS VDD VDD slow_d1                sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_1          slow_d1                                  VSS VSS VDD VDD slow_d2_1              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_2          slow_d2_1                                VSS VSS VDD VDD slow_d2_2              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_3          slow_d2_2                                VSS VSS VDD VDD slow_d2_3              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_4          slow_d2_3                                VSS VSS VDD VDD slow_d2_4              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_5          slow_d2_4                                VSS VSS VDD VDD slow_d2_5              sky130_fd_sc_hd__dlygate4sd3_1
-xslow_delay2_6          slow_d2_5                                VSS VSS VDD VDD slow_d2                sky130_fd_sc_hd__dlygate4sd3_1
-
-xhold_delay1_1          state_hold                               VSS VSS VDD VDD hold_d1_1              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay1_2          hold_d1_1                                VSS VSS VDD VDD hold_d1_2              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay1_3          hold_d1_2                                VSS VSS VDD VDD hold_d1_3              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay1_4          hold_d1_3                                VSS VSS VDD VDD hold_d1_4              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay1_5          hold_d1_4                                VSS VSS VDD VDD hold_d1_5              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay1_6          hold_d1_5                                VSS VSS VDD VDD hold_d1                sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_1          hold_d1                                  VSS VSS VDD VDD hold_d2_1              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_2          hold_d2_1                                VSS VSS VDD VDD hold_d2_2              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_3          hold_d2_2                                VSS VSS VDD VDD hold_d2_3              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_4          hold_d2_3                                VSS VSS VDD VDD hold_d2_4              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_5          hold_d2_4                                VSS VSS VDD VDD hold_d2_5              sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2_6          hold_d2_5                                VSS VSS VDD VDD hold_d2                sky130_fd_sc_hd__dlygate4sd3_1
-
-* ------------------------------------------------------------------------------
-* Rail enables
-* ------------------------------------------------------------------------------
-xheader_enable          header_d1 header_d2                      VSS VSS VDD VDD HDR_EN                 sky130_fd_sc_hd__and2_1
-xfooter_enable          target_footer footer_d2                  VSS VSS VDD VDD FTR_EN                 sky130_fd_sc_hd__and2_1
-xequalize_enable        clear_d1 clear_d2                        VSS VSS VDD VDD EQ_EN                  sky130_fd_sc_hd__and2_1
-xslow_on                target_slow slow_d2                      VSS VSS VDD VDD slow_on                sky130_fd_sc_hd__and2_1
-xslow_header_enable     from_high slow_on                        VSS VSS VDD VDD SLOWH_EN               sky130_fd_sc_hd__and2b_1
-xslow_footer_enable     from_high slow_on                        VSS VSS VDD VDD SLOWF_EN               sky130_fd_sc_hd__and2_1
-xhold_enable            state_hold hold_d2                       VSS VSS VDD VDD HOLD_EN                sky130_fd_sc_hd__and2_1
+* Ripple counter of CLK edges in a cleared off-low. It is held at zero
+* outside it and its clock is gated off at 32, so it is idle in on and hold.
+xcleared                eq_n hdr clear_late_n                    VSS VSS VDD VDD cleared                sky130_fd_sc_hd__nor3_1
+xcount_gate             count5 cleared                           VSS VSS VDD VDD count_enable           sky130_fd_sc_hd__and2b_1
+xcount_clock            clock_reg count_enable                   VSS VSS VDD VDD count_clock            sky130_fd_sc_hd__dlclkp_1
+xcount_reg0             count_clock count0_n cleared             VSS VSS VDD VDD count0                 sky130_fd_sc_hd__dfrtp_1
+xcount_inv0             count0                                   VSS VSS VDD VDD count0_n               sky130_fd_sc_hd__inv_1
+xcount_reg1             count0_n count1_n cleared                VSS VSS VDD VDD count1                 sky130_fd_sc_hd__dfrtp_1
+xcount_inv1             count1                                   VSS VSS VDD VDD count1_n               sky130_fd_sc_hd__inv_1
+xcount_reg2             count1_n count2_n cleared                VSS VSS VDD VDD count2                 sky130_fd_sc_hd__dfrtp_1
+xcount_inv2             count2                                   VSS VSS VDD VDD count2_n               sky130_fd_sc_hd__inv_1
+xcount_reg3             count2_n count3_n cleared                VSS VSS VDD VDD count3                 sky130_fd_sc_hd__dfrtp_1
+xcount_inv3             count3                                   VSS VSS VDD VDD count3_n               sky130_fd_sc_hd__inv_1
+xcount_reg4             count3_n count4_n cleared                VSS VSS VDD VDD count4                 sky130_fd_sc_hd__dfrtp_1
+xcount_inv4             count4                                   VSS VSS VDD VDD count4_n               sky130_fd_sc_hd__inv_1
+xcount_reg5             count4_n VDD cleared                     VSS VSS VDD VDD count5                 sky130_fd_sc_hd__dfrtp_1
 
 * ------------------------------------------------------------------------------
 * Bitline park and precharge
 * ------------------------------------------------------------------------------
-* PARK rises one short delay after the precharge gate goes high
-xpark_delay             target_park                              VSS VSS VDD VDD park_delayed           sky130_fd_sc_hd__dlygate4sd1_1
-xpark_gate              target_park park_delayed                 VSS VSS VDD VDD park_n                 sky130_fd_sc_hd__nand2_1
+* Park changes just after a rising edge, while the clock already holds the
+* precharge off, so the two never overlap.
 xpark_drive             park_n                                   VSS VSS VDD VDD PARK                   sky130_fd_sc_hd__inv_4
 xpark_b_drive           park_n                                   VSS VSS VDD VDD PARK_B                 sky130_fd_sc_hd__buf_4
 
-xprecharge_gate         clock_gate clock_delayed target_park     VSS VSS VDD VDD precharge_b            sky130_fd_sc_hd__or3_1
+xprecharge_gate         clock_gate clock_delayed park_n          VSS VSS VDD VDD precharge_b            sky130_fd_sc_hd__or3b_1
 xprecharge_drive        precharge_b                              VSS VSS VDD VDD PCH_B                  sky130_fd_sc_hd__buf_8
 
 * ------------------------------------------------------------------------------
 * Row decoder
 * ------------------------------------------------------------------------------
-xaccess_enable          clock_gate clock_delayed access          VSS VSS VDD VDD access_enable          sky130_fd_sc_hd__and3_4
+* A read ends its wordline and column select when the replica fires, so the
+* bitlines swing only as far as the latch needs.
+xaccess_enable          READY clock_gate clock_delayed access    VSS VSS VDD VDD access_enable          sky130_fd_sc_hd__and4b_4
 xaddress_inv0           address0                                 VSS VSS VDD VDD address0_n             sky130_fd_sc_hd__inv_1
 xaddress_inv1           address1                                 VSS VSS VDD VDD address1_n             sky130_fd_sc_hd__inv_1
 xaddress_inv2           address2                                 VSS VSS VDD VDD address2_n             sky130_fd_sc_hd__inv_1
@@ -235,7 +143,7 @@ xrow_low1               access_enable address3_n address2        VSS VSS VDD VDD
 xrow_low2               access_enable address3 address2_n        VSS VSS VDD VDD row_low2               sky130_fd_sc_hd__and3_1
 xrow_low3               access_enable address3 address2          VSS VSS VDD VDD row_low3               sky130_fd_sc_hd__and3_1
 
-xwordline_clear         target_clear clear_d3                    VSS VSS VDD VDD clear_on               sky130_fd_sc_hd__and2_1
+xwordline_clear         eq_n clear_late_n                        VSS VSS VDD VDD clear_on               sky130_fd_sc_hd__nor2_1
 xwordline_clear_drive   clear_on                                 VSS VSS VDD VDD wordline_clear         sky130_fd_sc_hd__buf_4
 
 * wordline drivers, VGND on VVSS
@@ -260,9 +168,9 @@ xwordline_driver15      row_high3 row_low3 wordline_clear        VVSS VSS VDD VD
 * Wordline park gates
 * ------------------------------------------------------------------------------
 * A driver NMOS with its source on VVSS and body on VSS cannot pull its
-* wordline down with a falling VVSS, so each wordline has a gate to VVSS.
-xwordline_park_clear    target_clear clear_d2                    VSS VSS VDD VDD leave_clear            sky130_fd_sc_hd__nand2_1
-xwordline_park_gate     target_park leave_clear                  VSS VSS VDD VDD wordline_park_n        sky130_fd_sc_hd__nand2_1
+* wordline down with a falling VVSS, so each wordline has a gate to VVSS,
+* on whenever the bitlines are parked and the rows are not cleared.
+xwordline_park_gate     park_n wordline_clear                    VSS VSS VDD VDD wordline_park_n        sky130_fd_sc_hd__or2_1
 xwordline_park_drive    wordline_park_n                          VSS VSS VDD VDD wordline_park          sky130_fd_sc_hd__inv_4
 xwordline_park_b_drive  wordline_park_n                          VSS VSS VDD VDD wordline_park_b        sky130_fd_sc_hd__buf_4
 
@@ -301,7 +209,7 @@ xwordline_park_n15  WL15 wordline_park   VVSS VSS sky130_fd_pr__nfet_01v8 L=0.15
 xwordline_park_p15  WL15 wordline_park_b VVSS VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
 
 * ------------------------------------------------------------------------------
-* Column select, write and sense enables
+* Column select and write enable
 * ------------------------------------------------------------------------------
 xcolumn0                access_enable address1_n address0_n      VSS VSS VDD VDD column0_n              sky130_fd_sc_hd__nand3_1
 xselect_drive0          column0_n                                VSS VSS VDD VDD SEL0                   sky130_fd_sc_hd__inv_2
@@ -317,7 +225,20 @@ xselect_drive3          column3_n                                VSS VSS VDD VDD
 xselect_b_drive3        column3_n                                VSS VSS VDD VDD SEL_B3                 sky130_fd_sc_hd__buf_2
 
 xwrite_enable           access_enable we_q                       VSS VSS VDD VDD WEN                    sky130_fd_sc_hd__and2_2
-xsense_gate             we_q clock_gate clock_sense access       VSS VSS VDD VDD sense_early            sky130_fd_sc_hd__and4b_1
-xsense_drive            sense_early                              VSS VSS VDD VDD SAE                    sky130_fd_sc_hd__buf_4
+
+* ------------------------------------------------------------------------------
+* Sense enable from the replica column
+* ------------------------------------------------------------------------------
+* The replica wordline has the same decode gate and driver as a row, and
+* fires on reads only. READY rises when the replica data line has fallen
+* through its detector, which tracks the cells' read current at every corner.
+xreplica_row            we_q access_enable VDD                   VSS VSS VDD VDD replica_row            sky130_fd_sc_hd__and3b_1
+xreplica_driver         replica_row VDD VSS                      VSS VSS VDD VDD RWL                    sky130_fd_sc_hd__a21o_2
+
+* READY rises only in a read, so it fires sense enable directly; the wordline
+* and column select close one gate later. Sense enable holds until the
+* precharge restores the replica, so the latch resets into data lines that
+* the precharge already holds at VDD.
+xsense_drive            READY access                             VSS VSS VDD VDD SAE                    sky130_fd_sc_hd__and2_4
 
 .ends

@@ -42,7 +42,10 @@ xsa3  DL3 DLB3 SAE Q3 VDD VSS labis_sense_amp
 * control
 xcontrol VDD VSS VVSS CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 PWR0 PWR1 SLOW
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B PARK PARK_B SEL0 SEL1 SEL2 SEL3 SEL_B0 SEL_B1 SEL_B2 SEL_B3 WEN DIN0 DIN1 DIN2 DIN3 SAE
-+ HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_control
++ RWL READY HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_control
+
+* replica column for sense enable
+xreplica RWL PCH_B RBL RDL READY VDD VSS labis_replica
 
 * rail switch, hold regulator and bias
 xcore VDD VSS VVDD VVSS IREF VREF HDR_EN FTR_EN EQ_EN SLOWH_EN SLOWF_EN HOLD_EN labis_core
@@ -59,5 +62,8 @@ cdl2 DL2 VSS 10f
 cdlb2 DLB2 VSS 10f
 cdl3 DL3 VSS 10f
 cdlb3 DLB3 VSS 10f
+crwl RWL VSS 7.7f
+crbl RBL VSS 6.2f
+crdl RDL VSS 10f
 
 .ends labis_puf256
