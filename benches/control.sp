@@ -200,6 +200,7 @@ rd3     d3_source  D3     100
 * ------------------------------------------------------------------------------
 * Checks
 * ------------------------------------------------------------------------------
+.option klu
 .control
 save v(clk) v(din0) v(din1) v(din2) v(din3) v(eq_en) v(ftr_en) v(hdr_en) v(hold_en) v(park)
 save v(park_b) v(pch_b) v(sae) v(sel0) v(sel1) v(sel2) v(sel3) v(sel_b0) v(sel_b1) v(sel_b2)
@@ -207,6 +208,13 @@ save v(sel_b3) v(slowf_en) v(slowh_en) v(vdd) v(vvss) v(wen) v(wl0) v(wl1) v(wl1
 save v(wl13) v(wl14) v(wl15) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9)
 save v(xcontrol.clock_delayed) v(xcontrol.wordline_park) v(ready) v(rwl)
 tran 1n 1825n
+
+* a transient that stops early voids the run
+let t_end = time[length(time) - 1]
+if t_end lt 1825e-9 * 0.9999
+  echo "transient stopped early at $&t_end s"
+  quit 3
+end
 
 meas tran supply find v(vdd) at=700n
 let high_limit = 0.8*supply

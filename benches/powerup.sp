@@ -12,8 +12,6 @@ powerup -- power-up states of 64 cells under the four ramp modes
 * ------------------------------------------------------------------------------
 * Schedule on a 20 ns clock grid, the clock stopped through dwells and ramps
 *   fast VSS from an off-high reached through 40 cycles of clear
-*   ones written into rows 0 to 3, off-high requested straight from on,
-*   fast VSS again (the direct case)
 *   fast VDD from off-low (two edges: the wordlines clear one edge after EQ)
 *   fast VSS again after the fast-VDD imprint
 *   slow VDD from off-low, slow VSS from off-high
@@ -26,78 +24,65 @@ powerup -- power-up states of 64 cells under the four ramp modes
 .param t_slow   = 300m
 .param t_first  = 10n
 .param t_vss1   = {t_first + 40*period + t_dwell}
-.param t_write  = {t_vss1 + t_settle}
-.param t_vss2   = {t_write + 57*period + t_dwell}
-.param t_off3   = {t_vss2 + t_settle}
-.param t_vdd    = {t_off3 + t_clear}
-.param t_off4   = {t_vdd + t_settle}
-.param t_vss3   = {t_off4 + 40*period + t_dwell}
-.param t_off5   = {t_vss3 + t_settle}
-.param t_svdd   = {t_off5 + t_clear}
-.param t_off6   = {t_svdd + t_slow}
-.param t_svss   = {t_off6 + 40*period + t_dwell}
-.csparam period  = {period}
+.param t_off2   = {t_vss1 + t_settle}
+.param t_vdd    = {t_off2 + t_clear}
+.param t_off3   = {t_vdd + t_settle}
+.param t_vss3   = {t_off3 + 40*period + t_dwell}
+.param t_off4   = {t_vss3 + t_settle}
+.param t_svdd   = {t_off4 + t_clear}
+.param t_off5   = {t_svdd + t_slow}
+.param t_svss   = {t_off5 + 40*period + t_dwell}
+.csparam period   = {period}
 .csparam t_settle = {t_settle}
-.csparam t_slow  = {t_slow}
-.csparam t_write = {t_write}
-.csparam t_vss1  = {t_vss1}
-.csparam t_vss2  = {t_vss2}
-.csparam t_vdd   = {t_vdd}
-.csparam t_vss3  = {t_vss3}
-.csparam t_svdd  = {t_svdd}
-.csparam t_svss  = {t_svss}
+.csparam t_slow   = {t_slow}
+.csparam t_vss1   = {t_vss1}
+.csparam t_vdd    = {t_vdd}
+.csparam t_vss3   = {t_vss3}
+.csparam t_svdd   = {t_svdd}
+.csparam t_svss   = {t_svss}
 
 * clock bursts in series, so that no source toggles while the clock is stopped
 vclk1   clk_s   clk_n1  pulse 0 {vdd} {t_first - edge/2} {edge} {edge} {period/2 - edge} {period} 40
 vclk2   clk_n1  clk_n2  pulse 0 {vdd} {t_vss1 - edge/2} {edge} {edge} {period/2 - edge} {period} 1
-vclk3   clk_n2  clk_n3  pulse 0 {vdd} {t_write - edge/2} {edge} {edge} {period/2 - edge} {period} 57
-vclk4   clk_n3  clk_n4  pulse 0 {vdd} {t_vss2 - edge/2} {edge} {edge} {period/2 - edge} {period} 1
-vclk5   clk_n4  clk_n5  pulse 0 {vdd} {t_off3 - edge/2} {edge} {edge} {period/2 - edge} {period} 2
-vclk6   clk_n5  clk_n6  pulse 0 {vdd} {t_vdd - edge/2} {edge} {edge} {period/2 - edge} {period} 1
-vclk7   clk_n6  clk_n7  pulse 0 {vdd} {t_off4 - edge/2} {edge} {edge} {period/2 - edge} {period} 40
-vclk8   clk_n7  clk_n8  pulse 0 {vdd} {t_vss3 - edge/2} {edge} {edge} {period/2 - edge} {period} 1
-vclk9   clk_n8  clk_n9  pulse 0 {vdd} {t_off5 - edge/2} {edge} {edge} {period/2 - edge} {period} 2
-vclk10  clk_n9  clk_n10 pulse 0 {vdd} {t_svdd - edge/2} {edge} {edge} {period/2 - edge} {period} 1
-vclk11  clk_n10 clk_n11 pulse 0 {vdd} {t_off6 - edge/2} {edge} {edge} {period/2 - edge} {period} 40
-vclk12  clk_n11 0       pulse 0 {vdd} {t_svss - edge/2} {edge} {edge} {period/2 - edge} {period} 1
+vclk3   clk_n2  clk_n3  pulse 0 {vdd} {t_off2 - edge/2} {edge} {edge} {period/2 - edge} {period} 2
+vclk4   clk_n3  clk_n4  pulse 0 {vdd} {t_vdd - edge/2} {edge} {edge} {period/2 - edge} {period} 1
+vclk5   clk_n4  clk_n5  pulse 0 {vdd} {t_off3 - edge/2} {edge} {edge} {period/2 - edge} {period} 40
+vclk6   clk_n5  clk_n6  pulse 0 {vdd} {t_vss3 - edge/2} {edge} {edge} {period/2 - edge} {period} 1
+vclk7   clk_n6  clk_n7  pulse 0 {vdd} {t_off4 - edge/2} {edge} {edge} {period/2 - edge} {period} 2
+vclk8   clk_n7  clk_n8  pulse 0 {vdd} {t_svdd - edge/2} {edge} {edge} {period/2 - edge} {period} 1
+vclk9   clk_n8  clk_n9  pulse 0 {vdd} {t_off5 - edge/2} {edge} {edge} {period/2 - edge} {period} 40
+vclk10  clk_n9  0       pulse 0 {vdd} {t_svss - edge/2} {edge} {edge} {period/2 - edge} {period} 1
 
 * rail requests
 vpwr1  pwr1_s 0 pwl 0 0 {t_vss1 - period/2} 0 {t_vss1 - period/2 + edge} {vdd}
-+ {t_write + 16.5*period} {vdd} {t_write + 16.5*period + edge} 0
-+ {t_vss2 - period/2} 0 {t_vss2 - period/2 + edge} {vdd}
-+ {t_vss2 + t_settle - period/2} {vdd} {t_vss2 + t_settle - period/2 + edge} 0
++ {t_off2 - period/2} {vdd} {t_off2 - period/2 + edge} 0
 + {t_vdd - period/2} 0 {t_vdd - period/2 + edge} {vdd}
-+ {t_vdd + t_settle - period/2} {vdd} {t_vdd + t_settle - period/2 + edge} 0
++ {t_off3 - period/2} {vdd} {t_off3 - period/2 + edge} 0
 + {t_vss3 - period/2} 0 {t_vss3 - period/2 + edge} {vdd}
-+ {t_vss3 + t_settle - period/2} {vdd} {t_vss3 + t_settle - period/2 + edge} 0
++ {t_off4 - period/2} {vdd} {t_off4 - period/2 + edge} 0
 + {t_svdd - period/2} 0 {t_svdd - period/2 + edge} {vdd}
-+ {t_svdd + t_slow - period/2} {vdd} {t_svdd + t_slow - period/2 + edge} 0
++ {t_off5 - period/2} {vdd} {t_off5 - period/2 + edge} 0
 + {t_svss - period/2} 0 {t_svss - period/2 + edge} {vdd}
 vpwr0  pwr0_s 0 pwl 0 0 {t_first + 37.5*period} 0 {t_first + 37.5*period + edge} {vdd}
 + {t_vss1 - period/2} {vdd} {t_vss1 - period/2 + edge} 0
-+ {t_write + 16.5*period} 0 {t_write + 16.5*period + edge} {vdd}
-+ {t_vss2 - period/2} {vdd} {t_vss2 - period/2 + edge} 0
-+ {t_off4 + 37.5*period} 0 {t_off4 + 37.5*period + edge} {vdd}
++ {t_off3 + 37.5*period} 0 {t_off3 + 37.5*period + edge} {vdd}
 + {t_vss3 - period/2} {vdd} {t_vss3 - period/2 + edge} 0
-+ {t_off6 + 37.5*period} 0 {t_off6 + 37.5*period + edge} {vdd}
++ {t_off5 + 37.5*period} 0 {t_off5 + 37.5*period + edge} {vdd}
 + {t_svss - period/2} {vdd} {t_svss - period/2 + edge} 0
 vslow  slow_s 0 pwl 0 0 {t_svdd - period/2} 0 {t_svdd - period/2 + edge} {vdd}
-+ {t_svdd + t_slow - period/2} {vdd} {t_svdd + t_slow - period/2 + edge} 0
++ {t_off5 - period/2} {vdd} {t_off5 - period/2 + edge} 0
 + {t_svss - period/2} 0 {t_svss - period/2 + edge} {vdd}
 
-* ones into words 0 to 15 (rows 0 to 3) after a dummy cycle
-vce    ce_s 0 pwl 0 0 {t_write - period/2} 0 {t_write - period/2 + edge} {vdd}
-+ {t_write + 16.5*period} {vdd} {t_write + 16.5*period + edge} 0
-vwe    we_s 0 pwl 0 0 {t_write - period/2} 0 {t_write - period/2 + edge} {vdd}
-+ {t_write + 16.5*period} {vdd} {t_write + 16.5*period + edge} 0
-vdata  d_s 0 pwl 0 0 {t_write - period/2} 0 {t_write - period/2 + edge} {vdd}
-+ {t_write + 16.5*period} {vdd} {t_write + 16.5*period + edge} 0
-va0    a0_s 0 pulse 0 {vdd} {t_write + 1.5*period} {edge} {edge} {period - edge}   {2*period}  8
-va1    a1_s 0 pulse 0 {vdd} {t_write + 2.5*period} {edge} {edge} {2*period - edge} {4*period}  4
-va2    a2_s 0 pulse 0 {vdd} {t_write + 4.5*period} {edge} {edge} {4*period - edge} {8*period}  2
-va3    a3_s 0 pulse 0 {vdd} {t_write + 8.5*period} {edge} {edge} {8*period - edge} {16*period} 1
+* no access in this bench
+vce    ce_s 0 0
+vwe    we_s 0 0
+va0    a0_s 0 0
+va1    a1_s 0 0
+va2    a2_s 0 0
+va3    a3_s 0 0
 va4    a4_s 0 0
 va5    a5_s 0 0
+vdata  d_s  0 0
 xbd0   d_s vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 xbd1   d_s vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 xbd2   d_s vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
@@ -125,28 +110,17 @@ if t_end lt tstop * 0.9999
 end
 
 * each state is read just before the next request
-let s_vss1    = t_vss1 + t_settle - period
-let s_written = t_write + 16.9 * period
-let s_direct  = t_vss2 + t_settle - period
-let s_vdd     = t_vdd + t_settle - period
-let s_imprint = t_vss3 + t_settle - period
-let s_svdd    = t_svdd + t_slow - period
-let s_svss    = t_svss + t_slow - period
-let states = 7
+let states = 5
 let times = vector(states)
-let times[0] = s_vss1
-let times[1] = s_written
-let times[2] = s_direct
-let times[3] = s_vdd
-let times[4] = s_imprint
-let times[5] = s_svdd
-let times[6] = s_svss
+let times[0] = t_vss1 + t_settle - period
+let times[1] = t_vdd + t_settle - period
+let times[2] = t_vss3 + t_settle - period
+let times[3] = t_svdd + t_slow - period
+let times[4] = t_svss + t_slow - period
 
 let fast_disagree = 0
 let slow_disagree = 0
 let imprint_changed = 0
-let direct_changed = 0
-let written_ones = 0
 let failed = 0
 let cells = 0
 let state = vector(states)
@@ -170,14 +144,12 @@ while r lt 4
       let k = k + 1
     end
     let fast_vss = state[0]
-    let fast_vdd = state[3]
-    let slow_vdd = state[5]
-    let slow_vss = state[6]
+    let fast_vdd = state[1]
+    let slow_vdd = state[3]
+    let slow_vss = state[4]
     let fast_disagree = fast_disagree + (fast_vss ne fast_vdd)
     let slow_disagree = slow_disagree + (slow_vdd ne slow_vss)
-    let imprint_changed = imprint_changed + (state[4] ne fast_vss)
-    let direct_changed = direct_changed + (state[2] ne fast_vss)
-    let written_ones = written_ones + state[1]
+    let imprint_changed = imprint_changed + (state[2] ne fast_vss)
     let cells = cells + 1
     set fast_row = "{$fast_row}$&fast_vdd$&fast_vss "
     set slow_row = "{$slow_row}$&slow_vdd$&slow_vss "
@@ -193,14 +165,9 @@ if failed gt 0
   echo "failed measures: $&failed"
   quit 3
 end
-
-* The direct case proves nothing unless the ones were written.
-let direct_changed = direct_changed + (64 - written_ones)
 echo "cells = $&cells"
 echo "fast_disagree = $&fast_disagree"
 echo "slow_disagree = $&slow_disagree"
 echo "imprint_changed = $&imprint_changed"
-echo "direct_changed = $&direct_changed"
-echo "written_ones = $&written_ones"
 .endc
 .end

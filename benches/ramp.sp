@@ -10,11 +10,15 @@ ramp bench
 *   off-low, fast VDD ramp, off-low for a clear
 *   rise into off-high, fast VSS ramp, off-low
 *   slow VDD ramp, on, off-low, rise into off-high, slow VSS ramp
-* Each step of a transition is 2 ns after the one before (break before make).
 * ------------------------------------------------------------------------------
+* The power control changes every rail enable of a transition on one clock
+* edge and the core orders its own switches, so each transition below is one
+* edge. The wordlines rise into the clear one clock after the equalizer is
+* enabled, as the control's clear register does.
 * The slow window covers the longest foot, tens of ms at -40 C; nothing toggles
 * through it, so the wait costs few time points.
 .param tr      = 150p
+.param t_clock = 20n
 .param t_slow  = 400m
 .param t_fvdd  = 100n
 .param t_low1  = {t_fvdd + 100n}
@@ -56,32 +60,32 @@ rtarget   target   vref     10k
 * Controls, through standard-cell buffers as from the power control
 * ------------------------------------------------------------------------------
 vhdr    hdr_src 0 pwl(0 0
-+ {t_fvdd+4n} 0  {t_fvdd+4n+tr} {vdd}  {t_low1} {vdd}  {t_low1+tr} 0
-+ {t_high1+2n} 0  {t_high1+2n+tr} {vdd}  {t_low2} {vdd}  {t_low2+tr} 0
++ {t_fvdd} 0  {t_fvdd+tr} {vdd}  {t_low1} {vdd}  {t_low1+tr} 0
++ {t_high1} 0  {t_high1+tr} {vdd}  {t_low2} {vdd}  {t_low2+tr} 0
 + {t_on3} 0  {t_on3+tr} {vdd}  {t_low3} {vdd}  {t_low3+tr} 0
-+ {t_high2+2n} 0  {t_high2+2n+tr} {vdd})
++ {t_high2} 0  {t_high2+tr} {vdd})
 vftr    ftr_src 0 pwl(0 {vdd}
-+ {t_high1} {vdd}  {t_high1+tr} 0  {t_fvss+4n} 0  {t_fvss+4n+tr} {vdd}
++ {t_high1} {vdd}  {t_high1+tr} 0  {t_fvss} 0  {t_fvss+tr} {vdd}
 + {t_high2} {vdd}  {t_high2+tr} 0)
 veq     eq_src 0 pwl(0 {vdd}
-+ {t_fvdd+2n} {vdd}  {t_fvdd+2n+tr} 0  {t_low1+2n} 0  {t_low1+2n+tr} {vdd}
-+ {t_fvss+2n} {vdd}  {t_fvss+2n+tr} 0  {t_low2+2n} 0  {t_low2+2n+tr} {vdd}
-+ {t_svdd+2n} {vdd}  {t_svdd+2n+tr} 0  {t_low3+2n} 0  {t_low3+2n+tr} {vdd}
-+ {t_svss+2n} {vdd}  {t_svss+2n+tr} 0)
++ {t_fvdd} {vdd}  {t_fvdd+tr} 0  {t_low1} 0  {t_low1+tr} {vdd}
++ {t_fvss} {vdd}  {t_fvss+tr} 0  {t_low2} 0  {t_low2+tr} {vdd}
++ {t_svdd} {vdd}  {t_svdd+tr} 0  {t_low3} 0  {t_low3+tr} {vdd}
++ {t_svss} {vdd}  {t_svss+tr} 0)
 vclear  clear_src 0 pwl(0 {vdd}
-+ {t_fvdd} {vdd}  {t_fvdd+tr} 0  {t_low1+3n} 0  {t_low1+3n+tr} {vdd}
-+ {t_fvss} {vdd}  {t_fvss+tr} 0  {t_low2+3n} 0  {t_low2+3n+tr} {vdd}
-+ {t_svdd} {vdd}  {t_svdd+tr} 0  {t_low3+3n} 0  {t_low3+3n+tr} {vdd}
++ {t_fvdd} {vdd}  {t_fvdd+tr} 0  {t_low1+t_clock} 0  {t_low1+t_clock+tr} {vdd}
++ {t_fvss} {vdd}  {t_fvss+tr} 0  {t_low2+t_clock} 0  {t_low2+t_clock+tr} {vdd}
++ {t_svdd} {vdd}  {t_svdd+tr} 0  {t_low3+t_clock} 0  {t_low3+t_clock+tr} {vdd}
 + {t_svss} {vdd}  {t_svss+tr} 0)
 vpark   park_src 0 pwl(0 0
-+ {t_fvdd+1n} 0  {t_fvdd+1n+tr} {vdd}  {t_low1+2n} {vdd}  {t_low1+2n+tr} 0
-+ {t_fvss+1n} 0  {t_fvss+1n+tr} {vdd}  {t_low2+2n} {vdd}  {t_low2+2n+tr} 0
-+ {t_svdd+1n} 0  {t_svdd+1n+tr} {vdd}  {t_low3+2n} {vdd}  {t_low3+2n+tr} 0
-+ {t_svss+1n} 0  {t_svss+1n+tr} {vdd})
++ {t_fvdd} 0  {t_fvdd+tr} {vdd}  {t_low1+t_clock} {vdd}  {t_low1+t_clock+tr} 0
++ {t_fvss} 0  {t_fvss+tr} {vdd}  {t_low2+t_clock} {vdd}  {t_low2+t_clock+tr} 0
++ {t_svdd} 0  {t_svdd+tr} {vdd}  {t_low3+t_clock} {vdd}  {t_low3+t_clock+tr} 0
++ {t_svss} 0  {t_svss+tr} {vdd})
 vslowh  slowh_src 0 pwl(0 0
-+ {t_svdd+4n} 0  {t_svdd+4n+tr} {vdd}  {t_on3+2n} {vdd}  {t_on3+2n+tr} 0)
++ {t_svdd} 0  {t_svdd+tr} {vdd}  {t_on3} {vdd}  {t_on3+tr} 0)
 vslowf  slowf_src 0 pwl(0 0
-+ {t_svss+4n} 0  {t_svss+4n+tr} {vdd})
++ {t_svss} 0  {t_svss+tr} {vdd})
 vhigh   high_src 0 {vdd}
 
 xbuf_hdr    hdr_src   0 0 vdd vdd hdr_en     sky130_fd_sc_hd__buf_2
@@ -203,7 +207,31 @@ while r lt rows
   let r = r + 1
 end
 
-* tstep is the only step limit: no point is forced through the waits
+* Imprint. Without mismatch every cell is symmetric, powers up at its
+* metastable point and draws crowbar current (about 1 uA a cell at 1.5 V),
+* which no slow switch sized for the hold loop can carry. One pull-up of each
+* cell is made 10 mV weaker, in a checkerboard, so that every cell resolves
+* as a mismatched cell does. Added to any mismatch draw of the run.
+let r = 0
+while r lt rows
+  let c = 0
+  while c lt columns
+    if (r + c) % 2 eq 0
+      set side = xmpl
+    else
+      set side = xmpr
+    end
+    let shift = @m.xarray.xr{$&r}c{$&c}.{$side}.msky130_fd_pr__pfet_01v8[delvto]
+    let shift = shift - 0.01
+    alter @m.xarray.xr{$&r}c{$&c}.{$side}.msky130_fd_pr__pfet_01v8[delvto] = $&shift
+    let c = c + 1
+  end
+  let r = r + 1
+end
+
+* tstep is the only step limit: no point is forced through the waits. Steps
+* this long can hold the cells at their metastable point through a slow ramp
+* and stretch it (slow VDD 90 us at tt, 44.9 us with a 0.5 us limit).
 let t_step = t_stop / 200
 tran $&t_step $&t_stop
 rusage all
@@ -227,7 +255,7 @@ let fvdd_t10 = -1e9
 meas tran fvdd_t10 when v(vvdd)=$&v10 rise=1 from=$&w0 to=$&w1
 let fvdd_t90 = -1e9
 meas tran fvdd_t90 when v(vvdd)=$&v90 rise=1 from=$&w0 to=$&w1
-let w0 = t_fvdd + 4n
+let w0 = t_fvdd
 let fvdd_held0 = -1e9
 meas tran fvdd_held0 find v(vvss) at=$&w0
 let fvdd_held_min = -1e9
@@ -242,7 +270,7 @@ let fvss_t90 = -1e9
 meas tran fvss_t90 when v(vvss)=$&v90 fall=1 from=$&w0 to=$&w1
 let fvss_t10 = -1e9
 meas tran fvss_t10 when v(vvss)=$&v10 fall=1 from=$&w0 to=$&w1
-let w0 = t_fvss + 4n
+let w0 = t_fvss
 let fvss_held0 = -1e9
 meas tran fvss_held0 find v(vvdd) at=$&w0
 let fvss_held_min = -1e9
@@ -250,15 +278,16 @@ meas tran fvss_held_min min v(vvdd) from=$&w0 to=$&w1
 let fvss_held_max = -1e9
 meas tran fvss_held_max max v(vvdd) from=$&w0 to=$&w1
 
-* slow gates in the fast edges and both rises into off-high
-let gate_h1 = -1e9
-meas tran gate_h1 max gate_drop_h from=$&t_fvdd to=$&t_svdd
-let gate_f1 = -1e9
-meas tran gate_f1 max gate_rise_f from=$&t_fvdd to=$&t_svdd
-let gate_h2 = -1e9
-meas tran gate_h2 max gate_drop_h from=$&t_low3 to=$&t_svss
-let gate_f2 = -1e9
-meas tran gate_f2 max gate_rise_f from=$&t_low3 to=$&t_svss
+* Slow gates in the fast edges and both rises into off-high. The windows are
+* masks on the time vector, because $& prints six digits: from=$&t_low3
+* opened the window 0.4 us early, before the slow header's release, where
+* its gate still sits low by design.
+let in_first = (time ge t_fvdd) * (time le t_svdd)
+let in_second = (time ge t_low3) * (time le t_svss)
+let gate_h1 = vecmax(gate_drop_h * in_first)
+let gate_f1 = vecmax(gate_rise_f * in_first)
+let gate_h2 = vecmax(gate_drop_h * in_second)
+let gate_f2 = vecmax(gate_rise_f * in_second)
 
 * slow VDD ramp
 let w0 = t_svdd

@@ -8,9 +8,9 @@ LABIS PUF256 design review
 1. Findings
 -----------
 
-The plan was reviewed before design work from the specification and the plan alone. Each finding below
-is a failing case worked through by hand, with the change made and the run that is to show it fixed.
-The status column says what the schematic runs of this tree show so far.
+The plan was reviewed before design work from the specification and the plan alone. The reviewers
+worked each failing case from device figures and the plan's budgets, without simulation; the table
+gives the change made and the run that is to show it fixed.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,9 @@ The status column says what the schematic runs of this tree show so far.
 2. Second review
 ----------------
 
-A second reading of the plan and the specification gave six more cases, again worked by hand. The table
-gives each case as it held for the plan and what the tree does about it.
+A second reading of the plan and the specification gave six more cases, again estimated from device
+figures without simulation. The table gives each case as it held for the plan and what the tree does
+about it.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +132,73 @@ gives each case as it held for the plan and what the tree does about it.
      - flip_error_mv is the largest absolute difference over the compared cells, tested with errors of
        both signs.
      - model_check is not built; the rule stands in signoff/pending
+
+3. Review of the first circuit
+------------------------------
+
+The first circuit was reviewed from one whole CI run in a fresh clone, short runs of its decks and a
+reading of every netlist and bench. The table gives each finding, its fix and the run that covers it;
+the figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit's p-well to deep n-well card reaches ngspice with rs divided by the bare area number
+       (about 3.6e-13 Ohm); with only EQ on VVSS in off-high, the rise into off-high stopped with
+       "timestep too small".
+     - critical
+     - The array generator writes the kit's pw2dn and ps2dn cards with rs = 0 and every other
+       parameter kept, one share of each junction on every cell's well rung.
+     - ramp (fast_vss_ns, slow_vss_us at every corner), powerup at tt and ss
+   * - F2
+     - 12 CPU-s a 20 ns clock cycle (4,287 MOSFETs, 121 points a cycle, 5.1 iterations a point); no
+       whole-macro bench finished in 20 minutes.
+     - critical
+     - Control without delay chains (1,366 MOSFETs), break before make in the rail switch, bench
+       inputs scheduled in bursts so that nothing toggles through ramps and holds, no tmax, a damped
+       supply model.
+     - the README's cost table and the CI's run times
+   * - F3
+     - Leaving hold, the HGATE clamp closed before the slow driver took the gate; VVDD fell through
+       V_F and the raise ran a leakage foot, so every written complement was lost.
+     - critical
+     - Make-before-break hand-over (clamp release and OTA output outlast HOLD_EN) and a latch that
+       sends a raise out of hold straight to I_S.
+     - hold_entry (exit_undershoot_mv at VREF 0.12 and 0.40 V), function
+   * - F4
+     - Sense enable from a delay chain came with data-line splits of 5 to 111 mV; one read returned
+       0000 for 1111.
+     - critical
+     - A replica column times sense enable; READY also ends the wordline and column select.
+     - read_timing and checkerboard (min_split_mv, at least 100 mV at every corner)
+   * - F5
+     - The hold bench's operating point converged only through the transient fallback.
+     - major
+     - Nodesets from a settled hold; the point converges directly.
+     - hold (no fallback note in the run log)
+   * - F6
+     - Build outputs were committed, and docs claimed work that was not run.
+     - minor
+     - build/ is no longer tracked; this table and the README say what was run.
+     - review of the tree
+   * - F7
+     - Entering hold, MPH opened while HGATE sat at VDD; VVDD fell 215 mV below VREF at 0.40 V
+       (tt).
+     - critical
+     - MPH stays closed until a replica of MPS conducts under the pre-slew; only then does the
+       Miller loop take the rail.
+     - hold_entry (undershoot_mv at VREF 0.12 and 0.40 V, every corner)
+   * - F8
+     - With the well resistance only in series with the junction, the cells' bodies stayed on the
+       rails, while an end-tapped row would lift its mid-row p-well about 0.5 V in a fast VDD ramp.
+     - major
+     - A well tap every two columns; each row's p-well and n-well a ladder of the kit's sheet
+       resistance with a rung a cell, and bit cell body ports on the rungs.
+     - ramp (well_mv, own row of at most 50 mV)

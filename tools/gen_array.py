@@ -181,7 +181,6 @@ def netlist(pdk_root=None):
     ps2dn = rs_free_diode(diode_text, KIT_PS2DN, PS2DN)
     vvt, ut = pwell_temperature_coefficients(resistor_text)
     plan = floorplan()
-    cells = ROWS * COLUMNS
 
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS))
     bitbars = " ".join(f"BLB{c}" for c in range(COLUMNS))

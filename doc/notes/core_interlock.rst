@@ -13,7 +13,10 @@ its gate, and that reading must have lasted through a kit poly and MIM delay (30
 gates are read by skewed gates that report off only near the off rail (mph_g above about 1.2 V,
 mnf_g and the EQ NMOS gate below about 0.6 V), and the header and footer count as live while
 their slow switch is released. The slow switches are released only while EQ is read off. Since the
-delay comes from passives, the gap holds across corners.
+delay comes from passives, the gap holds across corners. A switch that is requested and read closed
+at its gate stays closed whatever the others do, so that a transition which keeps one switch closed
+(off-high to on keeps the header) never opens it while the permission passes from one reading to
+another (held_rail_excursion.rst).
 
 A private check of the rail switch with lumped rail loads (1 pF, 0.5 pF, 2 pF between), with every
 enable changed on one edge, measured the gap from one gate reaching 0.3 V of its off rail to the

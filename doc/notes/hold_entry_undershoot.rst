@@ -26,3 +26,7 @@ about 8 uA, 2 mA in all at tt, which loaded VVDD during the descent. The bench n
 cells as a checkerboard (.ic), and the descent at tt is 0.16 V/us with 0.72 mV of undershoot at
 0.12 V and 1.04 mV at 0.40 V. The run then costs about 245 CPU-s at tt, against 73 CPU-s with
 metastable cells. The ss, sf and ff figures above are from metastable cells.
+
+With the main header at 700 um and L 0.25 um (held_rail_excursion.rst) the bench gives 0.90 mV at
+VREF = 0.12 V and 1.25 mV at 0.40 V at tt (schematic), and hold_loop at tt gives 69.7 to 73.0
+degrees of phase margin.

@@ -24,3 +24,6 @@ The hold_entry bench drops HOLD_EN 1 ns before SLOWH_EN rises. On the schematic 
 exit_undershoot_mv is 0.33 mV at VREF = 0.12 V and 0.36 mV at 0.40 V, and the raise from the exit
 request to 90% of VDD takes 46.9 us and 38.1 us. The opposite order (SLOWH_EN 1 ns first, private
 run of the same deck with mismatch on) gives 0.46 mV and 0.50 mV.
+
+With the main header at 700 um and L 0.25 um (held_rail_excursion.rst) exit_undershoot_mv is
+0.31 mV and 0.34 mV at tt, and the raise takes 46.9 us and 38.1 us (schematic).

@@ -66,7 +66,45 @@ simulates at tt and at ss. The figures below are from one run at each corner.
      - 239 s
 
 The wells stay within 33 mV of their rails. The slow ramps, the held rail and the slow header's gate
-(HGATE still near 0 V 100 ns after the slow header is released at the end of the slow VDD ramp) are
-figures of the rail switch and stand as misses of that block. The rise into off-high and the fast VSS
-ramp take most of the CPU time (about 260 s of the 441 s at tt, at about 15 Newton iterations a time
-point).
+in the table were misses of the bench and of the rail switch, not of the wells. The bench then drove
+the enables on staggered steps, left every cell at its metastable point in the slow ramps and read
+the slow header's gate in a window that opened before its release (ramp_bench_cells.rst), and the
+rail switch dropped its held switch in the interlock and was too weak for the cells' crowbar current
+(held_rail_excursion.rst).
+
+With those fixed, the same bench on the schematic gives the figures below, one run at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - fast_vdd_ns
+     - 1.34
+     - 1.45
+   * - fast_vss_ns
+     - 1.66
+     - 2.65
+   * - slow_vdd_us
+     - 90.4 (44.9 with a 0.5 us step limit)
+     - 52.2
+   * - slow_vss_us
+     - 40.2
+     - 611
+   * - held_rail_mv
+     - 24.9
+     - 15.2
+   * - slow_gate_mv
+     - 45.8
+     - 52.4
+   * - well_mv
+     - 33.7
+     - 30.1
+   * - CPU time
+     - 465 s
+     - 199 s
+
+The wells stay within 34 mV of their rails at both corners. The CPU time of the tt run varied from
+189 s to 596 s between runs of nearly the same circuit, most of it in the rise into off-high and the
+fast VSS ramp.
