@@ -23,4 +23,5 @@ vntol = 1e-5 saves about 12% of the CPU of the ramp part only and moves no resul
 critically damped supply (4 Ohm in place of 2 Ohm) cut the iterations a cycle by 30% on this deck,
 but added 7 to 10% on the power and read_timing benches, so it is not kept either.
 
-The control bench now uses KLU, which cut its run from 387 to about 240 CPU-s with the same checks.
+The control bench now uses KLU, which cut its transient from 387 to 188 CPU-s (6,936 and 6,966 time
+points) with the same 507 checks passing and its delays within 7 ps.
