@@ -84,6 +84,10 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 .save v(xdut.xarray.xr1c0.q) v(xdut.xarray.xr1c1.q) v(xdut.xarray.xr1c2.q) v(xdut.xarray.xr1c3.q) v(xdut.xarray.xr1c4.q) v(xdut.xarray.xr1c5.q) v(xdut.xarray.xr1c6.q) v(xdut.xarray.xr1c7.q) v(xdut.xarray.xr1c8.q) v(xdut.xarray.xr1c9.q) v(xdut.xarray.xr1c10.q) v(xdut.xarray.xr1c11.q) v(xdut.xarray.xr1c12.q) v(xdut.xarray.xr1c13.q) v(xdut.xarray.xr1c14.q) v(xdut.xarray.xr1c15.q)
 .save v(xdut.xarray.xr2c0.q) v(xdut.xarray.xr2c1.q) v(xdut.xarray.xr2c2.q) v(xdut.xarray.xr2c3.q) v(xdut.xarray.xr2c4.q) v(xdut.xarray.xr2c5.q) v(xdut.xarray.xr2c6.q) v(xdut.xarray.xr2c7.q) v(xdut.xarray.xr2c8.q) v(xdut.xarray.xr2c9.q) v(xdut.xarray.xr2c10.q) v(xdut.xarray.xr2c11.q) v(xdut.xarray.xr2c12.q) v(xdut.xarray.xr2c13.q) v(xdut.xarray.xr2c14.q) v(xdut.xarray.xr2c15.q)
 .save v(xdut.xarray.xr3c0.q) v(xdut.xarray.xr3c1.q) v(xdut.xarray.xr3c2.q) v(xdut.xarray.xr3c3.q) v(xdut.xarray.xr3c4.q) v(xdut.xarray.xr3c5.q) v(xdut.xarray.xr3c6.q) v(xdut.xarray.xr3c7.q) v(xdut.xarray.xr3c8.q) v(xdut.xarray.xr3c9.q) v(xdut.xarray.xr3c10.q) v(xdut.xarray.xr3c11.q) v(xdut.xarray.xr3c12.q) v(xdut.xarray.xr3c13.q) v(xdut.xarray.xr3c14.q) v(xdut.xarray.xr3c15.q)
+.save v(xdut.xarray.xr0c0.qb) v(xdut.xarray.xr0c1.qb) v(xdut.xarray.xr0c2.qb) v(xdut.xarray.xr0c3.qb) v(xdut.xarray.xr0c4.qb) v(xdut.xarray.xr0c5.qb) v(xdut.xarray.xr0c6.qb) v(xdut.xarray.xr0c7.qb) v(xdut.xarray.xr0c8.qb) v(xdut.xarray.xr0c9.qb) v(xdut.xarray.xr0c10.qb) v(xdut.xarray.xr0c11.qb) v(xdut.xarray.xr0c12.qb) v(xdut.xarray.xr0c13.qb) v(xdut.xarray.xr0c14.qb) v(xdut.xarray.xr0c15.qb)
+.save v(xdut.xarray.xr1c0.qb) v(xdut.xarray.xr1c1.qb) v(xdut.xarray.xr1c2.qb) v(xdut.xarray.xr1c3.qb) v(xdut.xarray.xr1c4.qb) v(xdut.xarray.xr1c5.qb) v(xdut.xarray.xr1c6.qb) v(xdut.xarray.xr1c7.qb) v(xdut.xarray.xr1c8.qb) v(xdut.xarray.xr1c9.qb) v(xdut.xarray.xr1c10.qb) v(xdut.xarray.xr1c11.qb) v(xdut.xarray.xr1c12.qb) v(xdut.xarray.xr1c13.qb) v(xdut.xarray.xr1c14.qb) v(xdut.xarray.xr1c15.qb)
+.save v(xdut.xarray.xr2c0.qb) v(xdut.xarray.xr2c1.qb) v(xdut.xarray.xr2c2.qb) v(xdut.xarray.xr2c3.qb) v(xdut.xarray.xr2c4.qb) v(xdut.xarray.xr2c5.qb) v(xdut.xarray.xr2c6.qb) v(xdut.xarray.xr2c7.qb) v(xdut.xarray.xr2c8.qb) v(xdut.xarray.xr2c9.qb) v(xdut.xarray.xr2c10.qb) v(xdut.xarray.xr2c11.qb) v(xdut.xarray.xr2c12.qb) v(xdut.xarray.xr2c13.qb) v(xdut.xarray.xr2c14.qb) v(xdut.xarray.xr2c15.qb)
+.save v(xdut.xarray.xr3c0.qb) v(xdut.xarray.xr3c1.qb) v(xdut.xarray.xr3c2.qb) v(xdut.xarray.xr3c3.qb) v(xdut.xarray.xr3c4.qb) v(xdut.xarray.xr3c5.qb) v(xdut.xarray.xr3c6.qb) v(xdut.xarray.xr3c7.qb) v(xdut.xarray.xr3c8.qb) v(xdut.xarray.xr3c9.qb) v(xdut.xarray.xr3c10.qb) v(xdut.xarray.xr3c11.qb) v(xdut.xarray.xr3c12.qb) v(xdut.xarray.xr3c13.qb) v(xdut.xarray.xr3c14.qb) v(xdut.xarray.xr3c15.qb)
 .save v(xdut.vvdd) v(xdut.vvss)
 
 * node leakage at ss and -40 C is far below the default gmin
@@ -91,12 +95,15 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 .control
 set noaskquit
 let tstop = t_vss2 + t_settle
-tran 10n $&tstop 0 1m
+* $& prints six digits, which can round the stop time down past the last
+* state read; the run goes on by a few parts a million instead.
+let t_run = tstop * 1.000002
+tran 10n $&t_run 0 1m
 rusage all
 
 * a transient that stops early voids the run
 let t_end = time[length(time) - 1]
-if t_end lt tstop * 0.9999
+if t_end lt tstop
   echo "transient stopped early at $&t_end s"
   quit 3
 end
@@ -117,6 +124,11 @@ while k lt states
   let index[k] = points - mean(time ge times[k]) * points
   let k = k + 1
 end
+
+* node gap just before the direct fast VSS request, the imprint it starts from
+let gap_time = t_vss2 - period / 2
+let gap_index = points - mean(time ge gap_time) * points
+let gap_mv = -1
 
 let direct_changed = 0
 let written_ones = 0
@@ -143,6 +155,14 @@ while r lt 4
       let state[k] = node gt 0.5 * rail
       let k = k + 1
     end
+    if gap_index lt points
+      let gap = abs(v(xdut.xarray.xr{$rr}c{$cc}.q)[gap_index] - v(xdut.xarray.xr{$rr}c{$cc}.qb)[gap_index]) * 1000
+      if gap gt gap_mv
+        let gap_mv = gap
+      end
+    else
+      let failed = failed + 1
+    end
     let direct_changed = direct_changed + (state[2] ne state[0])
     let written_ones = written_ones + state[1]
     let cells = cells + 1
@@ -166,5 +186,6 @@ let direct_changed = direct_changed + (64 - written_ones)
 echo "cells = $&cells"
 echo "written_ones = $&written_ones"
 echo "direct_changed = $&direct_changed"
+echo "node_gap_mv = $&gap_mv"
 .endc
 .end

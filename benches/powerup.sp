@@ -117,12 +117,15 @@ xbd3   d_s vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 .control
 set noaskquit
 let tstop = t_svss + t_slow
-tran 10n $&tstop 0 1m
+* $& prints six digits, which can round the stop time down past the last
+* state read; the run goes on by a few parts a million instead.
+let t_run = tstop * 1.000002
+tran 10n $&t_run 0 1m
 rusage all
 
 * a transient that stops early voids the run
 let t_end = time[length(time) - 1]
-if t_end lt tstop * 0.9999
+if t_end lt tstop
   echo "transient stopped early at $&t_end s"
   quit 3
 end
