@@ -182,7 +182,10 @@ rpwl15  WL15   VVSS 2k
 .control
 set noaskquit
 save v(VVDD) v(VREF) v(xcore.HGATE)
-tran 20n $&t_stop 0 100n
+* At 100 ns steps the trapezoidal rule rang through the end of the descent
+* and added about 2 mV to the ff undershoot; 50 ns comes within 0.07 mV of
+* a 20 ns run.
+tran 20n $&t_stop 0 50n
 
 * a transient that stops early voids the run
 let t_end = time[length(time) - 1]

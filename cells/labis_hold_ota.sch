@@ -18,13 +18,13 @@ C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=bias_off}
 C {lab_pin.sym} -120 -300 0 0 {name=l6 lab=bias_on}
 C {lab_pin.sym} -80 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -80 -300 0 1 {name=l8 lab=VSS}
-T {input pair: W*L 40 um2 each for offset, weak inversion at 0.1 uA a side; bodies on the tail node} -420 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -120 0 0 {name=MP1 L=1 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input pair: W*L 39 um2 each for offset; W/L 4.3 widens the linear range against entry undershoot at ff; bodies on the tail node} -420 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -120 0 0 {name=MP1 L=3 W=13 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -150 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} -320 -120 0 0 {name=l10 lab=VVDD}
 C {lab_pin.sym} -280 -90 0 1 {name=l11 lab=F1}
 C {lab_pin.sym} -280 -120 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -120 0 0 {name=MP2 L=1 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -120 0 0 {name=MP2 L=3 W=13 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -150 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} -120 -120 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} -80 -90 0 1 {name=l15 lab=F2}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1810 -230 0 0 {name=l909 lab=VSS}
 C {lab_pin.sym} 1830 -230 0 0 {name=l910 lab=VSS}
 C {lab_pin.sym} 1810 -370 0 0 {name=l911 lab=VDD}
 C {lab_pin.sym} 1830 -370 0 0 {name=l912 lab=VDD}
-T {the bias stays on through the slow raise after hold: switching the 40 um input pair off pulls VVDD down through its gate capacitance} 1260 20 0 0 0.2 0.2 {}
+T {the bias stays on through the slow raise after hold: switching the input pair off pulls VVDD down through its gate capacitance} 1260 20 0 0 0.2 0.2 {}
 C {cells/labis_logic_or2_1.sym} 1300 100 0 0 {name=xbias_on}
 C {lab_pin.sym} 1240 80 0 0 {name=l951 lab=hold_on}
 C {lab_pin.sym} 1240 120 0 0 {name=l952 lab=SLOWH_EN}

@@ -16,7 +16,7 @@ by the clamp sends the slow driver straight to I_S, so a raise out of hold runs 
 VVDD is.
 
 A first version still dipped 3.3 mV below the held level when the OTA was switched off: its input
-pair (two 40 um devices) lost its tail current and pulled VVDD down through its gate capacitance.
+pair (then two 40 um devices) lost its tail current and pulled VVDD down through its gate capacitance.
 The OTA bias now stays on while SLOWH_EN is high and goes off with the raise complete, and only the
 output gate opens at the hand-over.
 

@@ -35,7 +35,9 @@ machine), the bench took 1,783 s of wall time without the fix, within 20 s of si
 run limit, and 251 s with it. Entry undershoot was 1.53 and 3.35 mV without the fix and 1.55 and
 3.51 mV with it, exit undershoot 0.32 and 0.35 mV in both.
 
-In the CI run of 7535986 (schematic) the fix raised hold_entry's entry undershoot at ff and VREF
-0.40 V from 4.99 to 7.15 mV, over the 5 mV row; the other corners stayed within it (3.91 mV at ff
-and 0.12 V). The likely cause is the time the stack midpoints take to leave the far rail when the
-OTA's bias turns on at entry; it has not been checked, and the row stands in signoff/pending.
+In the CI run of 7535986 (schematic) hold_entry's entry undershoot at ff and VREF 0.40 V went from
+4.99 to 7.15 mV with the fix, over the 5 mV row. The midpoints are not the cause. They reach their
+operating points 3 us after HOLD_EN rises, 8 us before the dip, and the two figures differ only in
+the time steps the solver took through the end of the descent (hold_entry_slew_end.rst). The hold
+OTA's input pair is now W 13 um, L 3 um, and the bench gives 3.55 mV there (1.39 mV at 0.12 V).
+The holds are unchanged.
