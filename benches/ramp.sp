@@ -102,17 +102,19 @@ vfast2  fast_mark_n1 0         pulse 0 0.1 {t_fvss + fast_mark_from} {fast_mark}
 rfast   fast_mark 0 1k
 
 * Time points through each slow ramp, one every microsecond while the cell
-* supply (VVDD - VVSS) is between 0.3 and 1.0 V. With steps left to the
-* truncation error the cells stayed at their metastable point far into the
-* ramp, so the slow figures followed the step. The foot ends anywhere from
-* 2 us (ff) to tens of ms (ss) after the request, so a fixed train of pulses
-* cannot cover it; an oscillator gated by the supply follows it instead. It
-* only senses the rails and drives its own resistor.
+* supply (VVDD - VVSS) is between 0.3 and 1.0 V, and one every 20 us from
+* 0.09 V, where the foot nears its end. With steps left to the truncation
+* error the cells stayed at their metastable point far into the ramp, so the
+* slow figures followed the step; after a foot of tens of ms a single 1.3 ms
+* step took the whole ramp. The foot ends anywhere from 2 us (ff) to tens of
+* ms (ss) after the request, so a fixed train of pulses cannot cover it; an
+* oscillator gated by the supply follows it instead. It only senses the rails
+* and drives its own resistor.
 amark   %vd(vvdd vvss) mark_d mark_oscillator
 amark_dac [mark_d] [mark] mark_converter
 rmark   mark 0 1k
-.model mark_oscillator d_osc(cntl_array=[-1 0.28 0.3 1.0 1.1 3]
-+ freq_array=[1 1 500k 500k 1 1] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
+.model mark_oscillator d_osc(cntl_array=[-1 0.07 0.09 0.28 0.3 1.0 1.1 3]
++ freq_array=[1 1 25k 25k 500k 500k 1 1] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n)
 .model mark_converter dac_bridge(out_low=0 out_high=0.1 t_rise=1u t_fall=1u)
 
 xbuf_hdr    hdr_src   0 0 vdd vdd hdr_en     sky130_fd_sc_hd__buf_2

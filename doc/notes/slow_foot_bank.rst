@@ -39,3 +39,12 @@ the tt foot would then be about 50 us.
 A leakage bank therefore cannot give about 75 us at tt and about 75 ms at ss. The bank is left as
 it is until the plan sets how the foot is to scale across corners (for example a foot current
 taken from IREF, or a bank isolated from HGATE outside the foot).
+
+Change
+------
+
+The banks are kept, and a floor current of a few pA from IREF now runs beside each of them during
+the foot (slow_foot_floor.rst). At tt the floor is below 0.1% of the bank's current, so the tt foot
+follows the bank as before. At ss and sf, -40 C, the floor ends the foot in about 30 to 85 ms. The
+kick of the header bank's drain junctions on HGATE is left as it is: it lifts VVDD to about 13 mV
+at ss and 36 mV at tt at the start of the foot, below the cells' decision window.

@@ -24,3 +24,32 @@ This is not mended yet. The comparator needs an input stage whose loads leave th
 saturation with its inputs at VDD - V_F at 1.62 V and -40 C (the kit's regular pfet alone cannot do
 it with diode loads), and the pre-slew sense needs hysteresis or a latch so that its decision is a
 logic level.
+
+Change
+------
+
+The comparator's PMOS diode loads are gone. The VVSS input's drain goes to VDD, and the V_F input's
+drain (cmp_f_b) is loaded by a PMOS source of about 0.12 uA, copied at half width from a 4/1 diode
+fed by a 0.25 uA NBIAS mirror, against a 0.5 uA tail. In weak inversion the load stays saturated up
+to about VDD - 0.1 V, so cmp_f_b stays high until the pair is close to balance. A 0.42/8 load
+mirrored straight from pbias sat in triode (its Vdsat is about 0.6 V at tt) and let cmp_f_b fall
+over the whole foot, so the foot ended with VVSS 80 mV above vf_f at tt.
+
+The second stage (MCSF) sees only 0.12 V plus the pair's gate drive, about 0.95 V at sf and -40 C,
+where an 8/0.5 pfet carries about 50 nA. Its sink is therefore 6 nA from the foot floor's nfet
+diode instead of 0.2 uA from NBIAS, and MCSF is 8/0.5 instead of 8/1. MCSF leaks below 0.1 pA at
+ff and 105 C with its gate at VDD.
+
+The pre-slew sense now drives a NOR latch cleared with slowf, as on the VDD side, so pre_done_f is a
+logic level once sense_f has crossed the inverter threshold. In the lumped deck at ss the pre-slew
+now stops with VVSS at 1.59 to 1.61 V, above vf_f (1.492 V), and out_f fires. The trip point moves
+with the corner. At tt the load (a quarter of the tail) lets the comparator fire with VVSS 40 mV
+above vf_f, at ss 15 to 25 mV above, and at sf 16 to 28 mV below it, where the second stage needs
+cmp_f_b within about 0.1 V of the tail node. The foot therefore ends between about 0.08 V (tt) and
+0.15 V (sf) of cell supply instead of at 0.12 V, still above the 10% point at sf by about 14 mV.
+Larger loads (three eighths of the tail) brought tt to within 1 mV but moved sf to 45 to 55 mV past
+vf_f, below the 10% point.
+
+The VDD side needs no such change. Its PMOS pair sits at 0.12 V with its tail at about 1.24 V and
+its NMOS diode loads at 0.71 V at ss and -40 C, so the pair keeps about 0.5 V across it, and its
+foot ends with VVDD within 2 mV of vf_h at ss and sf in the lumped deck.
