@@ -210,11 +210,11 @@ def netlist(pdk_root=None):
         "* ------------------------------------------------------------------------------",
         f".subckt labis_array {bitlines} {bitbars} {wordlines} VVDD VVSS VSS",
         "",
-        "* cells, bodies on their well rungs",
+        "* cells, bodies on their well rungs, static node capacitors on VSS",
     ]
     for r in range(ROWS):
         for c in range(COLUMNS):
-            lines.append(f"xr{r}c{c} WL{r} BL{c} BLB{c} VVDD VVSS nwell_r{r}_c{c} pwell_r{r}_c{c} "
+            lines.append(f"xr{r}c{c} WL{r} BL{c} BLB{c} VVDD VVSS nwell_r{r}_c{c} pwell_r{r}_c{c} VSS "
                          "labis_bitcell")
 
     lines += [
