@@ -204,3 +204,40 @@ the figures are from the schematic.
      - A well tap every two columns; each row's p-well and n-well a ladder of the kit's sheet
        resistance with a rung a cell, and bit cell body ports on the rungs.
      - ramp (well_mv, own row of at most 50 mV)
+
+4. Findings during the design work
+----------------------------------
+
+Cases found while the first circuit was being repaired, from bench runs and private copies of the
+benches (schematic). Each has a note in doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In deep n-well with both wells on the rails, every node capacitance goes to a rail, so a fast
+       ramp drags both nodes to one level and the cell decides alike in fast VDD and fast VSS: 6 to
+       22 cells of 64 differed in the macro, 0 of 64 for cells alone on ideal rails.
+     - critical
+     - A MIM capacitor of minimum size from each storage node to true VSS (fast_ramp_node_coupling).
+     - powerup (fast_disagree at tt)
+   * - D2
+     - At a slow ramp's request the wordlines leave the clear and inject charge that puts the nodes
+       45 to 72 mV below VSS; they recover by leakage only, so the cell decides in the I_S ramp as in
+       a fast one (slow_ramp_start_kick).
+     - critical
+     - Not mended; listed in signoff/pending under slow_ramp_disagreement.
+     - powerup (slow_disagree at tt and ss)
+   * - D3
+     - The powerup bench's stop time passed through six printed digits and could fall before its
+       last state read, which then read its sentinels (powerup_state_reads).
+     - major
+     - Powerup and offhigh run a few parts a million past the stop time and void a run that falls
+       short.
+     - powerup and offhigh at tt and ss

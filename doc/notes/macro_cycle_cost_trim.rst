@@ -46,3 +46,25 @@ the slow raise 12 CPU-s each, and a read cycle of the second read-out 9.7 CPU-s.
 the 20 minute run limit. The whole checkerboard at tt (schematic, on the shared machine) wrote and
 read its 64 words with no error and a smallest split of 366 mV in 1,148 CPU-s (19.1 minutes),
 against its 7 minutes and just inside the run limit.
+
+Four more levers were tried on the same short deck (tt, schematic, two or three runs side by side,
+figures over the whole run). None is kept.
+
+==================================  ===========  ===========  =========================================
+Deck                                iterations   analysis s   against a trtol = 1 run of the same deck
+==================================  ===========  ===========  =========================================
+as built                            11,805       204          sense enable 109 ps, split 68 mV
+device bypass (bypass = 1)          11,813       178          sense enable 111 ps, split 115 mV
+abstol 1e-10                        11,781       186          not compared
+vntol 1e-5                          11,660       183          not compared
+clock and inputs 600 ps edges       12,266       202          not compared
+clock and inputs without breaks     9,109        156          12 wrong reads, write power x10
+==================================  ===========  ===========  =========================================
+
+Newton iterations do not follow the tolerances, so the 4.8 iterations a point are set by the
+circuit's own transitions. Device bypass saves about 13% of the load time but moves the data-line
+split at sense enable by up to 115 mV against the tight run, twice the default's own error, on a
+row judged at 100 mV. Wider input edges leave the points where they are: the events after each
+edge, not the edges, set the step. Inputs written as smooth functions of time (behavioural sources
+with no breakpoints) let the step grow over whole input edges, so writes went wrong. The cost a
+cycle therefore stays near 8 CPU-s unless the circuit holds fewer devices or fewer events a cycle.
