@@ -50,4 +50,4 @@ nodes now discharge their static share into the held rail; read_timing's smalles
 nodes in a slow ramp by about the same factor, which the foot has to outlast (R1 of the design
 review). A wider main footer with a resistor-shaped driver took the held rail back to
 30 to 39 mV at every corner (footer_edge_corners note). The whole powerup bench at tt then gave 26
-and 28 differing cells (bench run, samples 1 and 2).
+and 28 differing cells (bench run, samples 1 and 2), and the CI run of fbee774 29 and 26.
