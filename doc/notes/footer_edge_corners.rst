@@ -22,7 +22,8 @@ while the fs edge took 1.03 ns and the p-well excursion at fs rose to 70.2 mV.
 The pull-up is now an 8/0.15 PMOS switch in series with 80 um of res_generic_po at W 0.33 um (about
 12 kOhm). Its current follows VDD less the plateau voltage, and the poly's temperature coefficient
 is small, so the ss and fs edges now differ by 10% (1.72 and 1.56 ns). The ramp bench on the
-schematic gives the figures below at each corner.
+schematic gives the figures below at each corner (bench runs; the CI run of fbee774 printed the
+same).
 
 ======  ===========  ===========  ============  =======
 Corner  fast_vdd_ns  fast_vss_ns  held_rail_mv  well_mv

@@ -39,5 +39,6 @@ In the CI run of 7535986 (schematic) hold_entry's entry undershoot at ff and VRE
 4.99 to 7.15 mV with the fix, over the 5 mV row. The midpoints are not the cause. They reach their
 operating points 3 us after HOLD_EN rises, 8 us before the dip, and the two figures differ only in
 the time steps the solver took through the end of the descent (hold_entry_slew_end.rst). The hold
-OTA's input pair is now W 13 um, L 3 um, and the bench gives 3.55 mV there (1.39 mV at 0.12 V).
+OTA's input pair is now W 13 um, L 3 um, and a bench run gives 3.55 mV there (1.39 mV at 0.12 V) before the bit cell's static
+node capacitors; the CI run of fbee774, with them and 50 ns steps, gives 3.69 and 2.61 mV.
 The holds are unchanged.

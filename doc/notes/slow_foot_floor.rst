@@ -45,7 +45,8 @@ ff          3 us         0.8 us
 fs          4 us         1.3 us
 ==========  ===========  ===========
 
-The ramp bench (gmin 1e-15 S, schematic) gives the figures below. Every other figure of the bench
+The ramp bench (gmin 1e-15 S, schematic, bench runs before the bit cell's static node capacitors)
+gives the figures below. Every other figure of the bench
 at tt moves by 0.3 mV or 0.3 us at most (held rail 34.63 against 34.34 mV, slow VSS ramp 40.7
 against 40.4 us), which is within the step sensitivity of those measures (fast_ramp_marks.rst).
 
@@ -64,17 +65,16 @@ overshoots and MNS drops VVSS in one fast step before I_S takes over; the compar
 step about 0.1 us sooner (0.25 V of drop at fs instead of 0.4 V), so more of the swing is covered
 by the I_S/CM slope, which is unchanged.
 
-The two figures in parentheses at sf are not ramp times. The bench's time marks start only at 0.3 V
-of cell supply and its step limit is 4 ms, so once a foot lasts tens of ms the simulator takes one
-step of about 1.3 ms from the end of the foot (VVDD at 0.10 V) to the top of the ramp (VVDD at 1.56
-V), and the 10% and 90% points are interpolated inside that step. The core alone with steps of at
-most 5 us gives 52.2 us (ss) and 31.1 us (sf) for the VDD ramp, and with steps of at most 20 us 37.1
-us (ss) and 36.6 us (sf) for the VSS ramp. An earlier cut with the same VDD side printed 1145 us for
-the VDD ramp at ss in the bench, so the bench figure depends on where its steps fall.
+The two figures in parentheses at sf are not ramp times. The bench's time marks then started only at
+0.3 V of cell supply and its step limit was 4 ms, so once a foot lasted tens of ms the simulator took
+one step of about 1.3 ms from the end of the foot (VVDD at 0.10 V) to the top of the ramp (VVDD at
+1.56 V), and the 10% and 90% points were interpolated inside that step. The core alone with steps of
+at most 5 us gives 52.2 us (ss) and 31.1 us (sf) for the VDD ramp, and with steps of at most 20 us
+37.1 us (ss) and 36.6 us (sf) for the VSS ramp. The foot lengths at the cold corners also depend on
+the step: the end of the foot switches on I_S, which confirms the decision, so with steps of a ms
+the solver can land on the ended state early (the core alone at ss ended the VSS foot after 1.2 ms
+with steps of 1 ms and after 76 ms with steps of 20 us).
 
-The foot lengths at the cold corners also depend on the step. The end of the foot switches on
-I_S, which confirms the decision, so with steps of a ms the solver can land on the ended state
-before the rail has reached V_F. The core alone at ss ended the VSS foot after 1.2 ms with steps of
-1 ms and after 76 ms with steps of 20 us, and the bench gave 32 ms. The bench needs a mark or
-step limit that covers the foot below 0.3 V of cell supply before its cold foot figures can be
-trusted.
+The ramp bench now forces a point every 20 us from 0.09 V of cell supply, near the end of the foot.
+With it the bench gives 31.0 and 36.6 us at sf and 52.2 and 37.1 us at ss, the figures of the core
+alone, and the CI run of fbee774 (with the static node capacitors) prints the same at both corners.
