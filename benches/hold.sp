@@ -61,7 +61,11 @@ xload VVDD VVSS 0 labis_array_load
 * default limit. The bench's op_fallbacks figure counts the log's notes of gmin or
 * source stepping and of the transient operating point, so a run that needed any
 * of them fails.
-.option itl1=500
+* At -40 C the default gmin (1e-12 S) across each junction outweighs the load's
+* own device currents, so its written state was lost and Newton from a written
+* start stepped gmin in some samples at sf; gmin is 1e-15 S, as in the ramp and
+* powerup benches.
+.option itl1=500 gmin=1e-15
 .nodeset v(VVDD)={vref}
 .nodeset v(VVSS)=0
 .nodeset v(VS)=0
@@ -117,22 +121,23 @@ xload VVDD VVSS 0 labis_array_load
 .nodeset v(xcore.xrail.xslowh.sense_h)={vdd}
 .nodeset v(xcore.xrail.xslowh.sense_h_s)={vdd}
 .nodeset v(xcore.xrail.xslowh.slowh_rel_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.eq_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.eq_dead)={vdd}
-.nodeset v(xcore.xrail.xswitches.eq_dly)={vdd}
-.nodeset v(xcore.xrail.xswitches.eq_off)={vdd}
-.nodeset v(xcore.xrail.xswitches.fside_live)={vdd}
-.nodeset v(xcore.xrail.xswitches.ftr_allow)={vdd}
-.nodeset v(xcore.xrail.xswitches.ftr_go)={vdd}
-.nodeset v(xcore.xrail.xswitches.ftr_ready_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.hdr_allow)={vdd}
-.nodeset v(xcore.xrail.xswitches.hdr_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.hdr_ready_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.hold_keep_b)={vdd}
-.nodeset v(xcore.xrail.xswitches.hside_live)={vdd}
-.nodeset v(xcore.xrail.xswitches.mnf_drive)={vdd}
-.nodeset v(xcore.xrail.xswitches.mnf_g)={vdd}
-.nodeset v(xcore.xrail.xswitches.mph_g)={vdd}
+.nodeset v(xcore.xrail.eq_b)={vdd}
+.nodeset v(xcore.xrail.xdrivers.eq_dead)={vdd}
+.nodeset v(xcore.xrail.xdrivers.eq_dly)={vdd}
+.nodeset v(xcore.xrail.xdrivers.eq_off)={vdd}
+.nodeset v(xcore.xrail.xdrivers.fside_live)={vdd}
+.nodeset v(xcore.xrail.xdrivers.ftr_allow)={vdd}
+.nodeset v(xcore.xrail.xdrivers.ftr_go)={vdd}
+.nodeset v(xcore.xrail.xdrivers.fi)={vdd}
+.nodeset v(xcore.xrail.xdrivers.ftr_ready_b)={vdd}
+.nodeset v(xcore.xrail.xdrivers.hdr_allow)={vdd}
+.nodeset v(xcore.xrail.xdrivers.hdr_b)={vdd}
+.nodeset v(xcore.xrail.xdrivers.hdr_ready_b)={vdd}
+.nodeset v(xcore.xrail.xdrivers.hold_keep_b)={vdd}
+.nodeset v(xcore.xrail.xdrivers.hside_live)={vdd}
+.nodeset v(xcore.xrail.xdrivers.mnf_drive)={vdd}
+.nodeset v(xcore.xrail.mnf_g)={vdd}
+.nodeset v(xcore.xrail.mph_g)={vdd}
 .nodeset v(xcore.xrail.drv_h)=0
 .nodeset v(xcore.xrail.eq_ready_b)=0
 .nodeset v(xcore.xrail.fgate)=0
@@ -169,20 +174,21 @@ xload VVDD VVSS 0 labis_array_load
 .nodeset v(xcore.xrail.xslowh.pre_k_en)=0
 .nodeset v(xcore.xrail.xslowh.pre_wait_h)=0
 .nodeset v(xcore.xrail.xslowh.rel_req_b)=0
-.nodeset v(xcore.xrail.xswitches.eq)=0
-.nodeset v(xcore.xrail.xswitches.eq_allow)=0
-.nodeset v(xcore.xrail.xswitches.eq_go)=0
-.nodeset v(xcore.xrail.xswitches.fside_dead)=0
-.nodeset v(xcore.xrail.xswitches.ftr_b)=0
-.nodeset v(xcore.xrail.xswitches.ftr_dly)=0
-.nodeset v(xcore.xrail.xswitches.ftr_off)=0
-.nodeset v(xcore.xrail.xswitches.hdr)=0
-.nodeset v(xcore.xrail.xswitches.hdr_dly)=0
-.nodeset v(xcore.xrail.xswitches.hdr_go)=0
-.nodeset v(xcore.xrail.xswitches.hdr_off)=0
-.nodeset v(xcore.xrail.xswitches.hdr_req)=0
+.nodeset v(xcore.xrail.eq)=0
+.nodeset v(xcore.xrail.xdrivers.eq_allow)=0
+.nodeset v(xcore.xrail.xdrivers.eq_go)=0
+.nodeset v(xcore.xrail.xdrivers.fside_dead)=0
+.nodeset v(xcore.xrail.xdrivers.ftr_b)=0
+.nodeset v(xcore.xrail.xdrivers.ftr_dly)=0
+.nodeset v(xcore.xrail.xdrivers.ftr_off)=0
+.nodeset v(xcore.xrail.xdrivers.hdr)=0
+.nodeset v(xcore.xrail.xdrivers.hdr_dly)=0
+.nodeset v(xcore.xrail.xdrivers.hdr_go)=0
+.nodeset v(xcore.xrail.xdrivers.hdr_off)=0
+.nodeset v(xcore.xrail.xdrivers.hdr_req)=0
 
 * rail analog nodes
+.nodeset v(xcore.xrail.xdrivers.fpb)={0.702+1.773*(vdd-1.8)+0.30*(vdd-1.8)**2}
 .nodeset v(xcore.xrail.xfeet.cmp_h_a)={0.139-0.561*(vdd-1.8)+0.62*(vdd-1.8)**2}
 .nodeset v(xcore.xrail.xfeet.fc_n2)={0.433-0.410*(vdd-1.8)-0.25*(vdd-1.8)**2}
 .nodeset v(xcore.xrail.xfeet.fc_n4)={0.237-0.644*(vdd-1.8)-0.41*(vdd-1.8)**2}

@@ -111,7 +111,7 @@ rpwl15  WL15   VVSS 2k
 * no temperature; the cells' 512 storage nodes made a solve 12 times slower.
 .nodeset v(VVDD)={vref} v(HGATE)=0.79 v(HOUT)=0.79
 .nodeset v(xrail.xslowh.sense_h)=1.7 v(xrail.pre_done_h)=1.7 v(xrail.xslowh.pre_wait_h)=0
-.nodeset v(xrail.xswitches.hdr_req)=0 v(xrail.xswitches.hdr_go)=0 v(xrail.xswitches.mph_g)=1.7
+.nodeset v(xrail.xdrivers.hdr_req)=0 v(xrail.xdrivers.hdr_go)=0 v(xrail.mph_g)=1.7
 .control
 save v(VVDD) v(VREF) v(HOUT) i(vprobe)
 op

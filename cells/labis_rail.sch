@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==================================================================
-labis_rail.sch        rail switches, slow ramps, feet and MIM plate
+labis_rail.sch        rail switches, drivers, slow ramps, feet and MIM plate
 ==================================================================} -700 -700 0 0 0.35 0.35 {}
 C {iopin.sym} -800 -500 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -800 -460 0 1 {name=p2 lab=VSS}
@@ -21,20 +21,33 @@ C {iopin.sym} -800 -100 0 1 {name=p11 lab=SLOWF_EN}
 C {iopin.sym} -800 -60 0 1 {name=p12 lab=HOLD_EN}
 C {iopin.sym} -800 -20 0 1 {name=p13 lab=VS}
 C {iopin.sym} -800 20 0 1 {name=p14 lab=PLATE}
-T {main header and footer, shaped drivers, equalizer, break-before-make interlock, decoupling} -500 -580 0 0 0.25 0.25 {}
+T {main header, footer, equalizer and decoupling} -500 -580 0 0 0.25 0.25 {}
 C {cells/labis_rail_switches.sym} -200 -500 0 0 {name=xswitches}
 C {lab_pin.sym} -300 -500 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -300 -480 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -300 -460 0 0 {name=l3 lab=VVDD}
 C {lab_pin.sym} -300 -440 0 0 {name=l4 lab=VVSS}
-C {lab_pin.sym} -300 -420 0 0 {name=l5 lab=HDR_EN}
-C {lab_pin.sym} -300 -400 0 0 {name=l6 lab=FTR_EN}
-C {lab_pin.sym} -300 -380 0 0 {name=l7 lab=EQ_EN}
-C {lab_pin.sym} -300 -360 0 0 {name=l8 lab=HOLD_EN}
-C {lab_pin.sym} -300 -340 0 0 {name=l9 lab=eq_ready_b}
-C {lab_pin.sym} -300 -320 0 0 {name=l10 lab=pre_done_h}
-C {lab_pin.sym} -300 -300 0 0 {name=l11 lab=rel_h_b}
-C {lab_pin.sym} -300 -280 0 0 {name=l12 lab=slowf}
+C {lab_pin.sym} -300 -420 0 0 {name=l5 lab=mph_g}
+C {lab_pin.sym} -300 -400 0 0 {name=l6 lab=mnf_g}
+C {lab_pin.sym} -300 -380 0 0 {name=l7 lab=eq}
+C {lab_pin.sym} -300 -360 0 0 {name=l8 lab=eq_b}
+T {main switch drivers with the VVSS edge current, break-before-make interlock, hold entry} 100 -580 0 0 0.25 0.25 {}
+C {cells/labis_rail_drivers.sym} 400 -500 0 0 {name=xdrivers}
+C {lab_pin.sym} 300 -500 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 300 -480 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 300 -460 0 0 {name=l103 lab=NBIAS}
+C {lab_pin.sym} 300 -440 0 0 {name=l104 lab=HDR_EN}
+C {lab_pin.sym} 300 -420 0 0 {name=l105 lab=FTR_EN}
+C {lab_pin.sym} 300 -400 0 0 {name=l106 lab=EQ_EN}
+C {lab_pin.sym} 300 -380 0 0 {name=l107 lab=HOLD_EN}
+C {lab_pin.sym} 300 -360 0 0 {name=l108 lab=eq_ready_b}
+C {lab_pin.sym} 300 -340 0 0 {name=l109 lab=pre_done_h}
+C {lab_pin.sym} 300 -320 0 0 {name=l110 lab=rel_h_b}
+C {lab_pin.sym} 300 -300 0 0 {name=l111 lab=slowf}
+C {lab_pin.sym} 300 -280 0 0 {name=l112 lab=mph_g}
+C {lab_pin.sym} 300 -260 0 0 {name=l113 lab=mnf_g}
+C {lab_pin.sym} 300 -240 0 0 {name=l114 lab=eq}
+C {lab_pin.sym} 300 -220 0 0 {name=l115 lab=eq_b}
 T {slow header: MPS, clamp, CM and RZ, starve and pre-slew currents, VVDD bleed, hand-over from hold} -500 -140 0 0 0.25 0.25 {}
 C {cells/labis_slow_header.sym} -200 -60 0 0 {name=xslowh}
 C {lab_pin.sym} -300 -60 0 0 {name=l13 lab=VDD}

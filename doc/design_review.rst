@@ -241,6 +241,12 @@ benches (schematic). Each has a note in doc/notes/.
      - Powerup and offhigh run a few parts a million past the stop time and void a run that falls
        short.
      - powerup and offhigh at tt and ss
+   * - D4
+     - Fast VSS ramp took 2.26 ns at ss, 1.62 V, 105 C: the footer's gate pull-up followed VDD less
+       the plateau (footer_edge_corners).
+     - major
+     - 28 uA from IREF beside a longer poly resistor.
+     - ramp (fast_vss_ramp_slow_hot_ns)
 
 5. Second review of the first circuit
 -------------------------------------

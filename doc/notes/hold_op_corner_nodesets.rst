@@ -108,19 +108,62 @@ when the drawn core replaces the schematic.
 Load state
 ----------
 
-The bench now prints load_split_pct, the difference between the two storage nodes of the array's
+The bench prints load_split_pct, the difference between the two storage nodes of the array's
 equivalent load in percent of the cell supply. It is 0 at the metastable point, where the load
-holds no data. The row hold_load_split_pct asks for at least 50% at every corner. It is met at tt
-(62.4 to 99.98%). It fails at ss at VREF 0.12 and 0.26 V (below 0.03%) and at sf at every VREF (below
-0.7%), and it passes at ss 0.40 V (95.4 to 96.9%). At ff it fails at 0.12 V (0.08 to 5.9%) and passes at 0.26
-and 0.40 V (98.0% or more). At fs it fails at 0.12 and 0.26 V (below 1%) and passes at 0.40 V (96.8 to
-97.7%). These runs used the final nodesets, and their op_fallbacks was 0 at every corner.
+holds no data. The row hold_load_split_pct asks for at least 50% at every corner.
 
-At 105 C the cause is not analysed. A private deck with the load alone, its supply held at 0.12 V,
-shows the likely cause at -40 C.
-ngspice puts gmin (1e-12 S) across each junction, and that current is far larger than the cell's own
-device currents there. At ss with gmin at 1e-12 S the load settles at 0.040 V on both nodes, from the
-operating point and from a 1 s transient started from the written state. With gmin at 1e-18 S it
-holds (0.119 and 0.0003 V). At sf it settles near 1 mV on both nodes even with gmin at 1e-18 S, where
-the cell's currents lie below ngspice's absolute current tolerance, and that cause is not resolved.
-The bench's gmin is unchanged.
+A private deck with the load alone, its supply held at 0.12 V, showed the cause at -40 C. ngspice
+puts gmin across each junction, and at the default of 1e-12 S that current is far larger than the
+cell's own device currents there. At ss with gmin at 1e-12 S the load settled at 0.040 V on both
+nodes, from the operating point and from a 1 s transient started from the written state. With gmin
+at 1e-18 S it held (0.119 and 0.0003 V). At sf it settled near 1 mV on both nodes even at 1e-18 S.
+
+Bench gmin
+----------
+
+The core then gained the VVSS edge current's mirror (footer_edge_corners), five devices whose
+mismatch draws shift those of every later device, so each sample became another circuit. With the
+nodesets unchanged, 2 of 450 runs stepped gmin, both at sf with VREF 0.40 V. Without the load's two
+nodesets both converged, so the written start was at fault where the default gmin leaves the load
+no written solution. Removing or tying off any one of the mirror's devices, or giving its gate node
+fpb any start from 0.36 to 0.41 V, still left 1 to 4 of the 30 runs at sf and 0.40 V stepping, while the same core without
+the mirror, with one or two spare MIM capacitors shifting the draws, stepped none. A start with the
+load's low node at 30% of VREF stepped 3 of 450 and lost the written state in 3 runs at ss.
+
+The bench now runs at gmin 1e-15 S, as the ramp and powerup benches do, and fpb has a nodeset fitted
+like the other analog nodes (ss and sf put it 36 mV apart). Bench runs of the new core (schematic,
+30 samples, three VREF values) give op_fallbacks 0 in all 450 runs, and hold_error_mv within 0.01
+mV of its figure at the default gmin at every corner and VREF. The load split is then as below (least
+and greatest over 30 samples, in percent).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF 0.12 V
+     - 0.26 V
+     - 0.40 V
+   * - tt
+     - 90.1 to 93.7
+     - 99.9
+     - 100
+   * - ss
+     - 0.05 to 2.9
+     - 99.7 to 99.8
+     - 100
+   * - ff
+     - 0.55 to 6.1
+     - 98.0 to 98.5
+     - 99.9
+   * - sf
+     - 0.009 to 1.5
+     - 89.0 to 93.9
+     - 99.9 to 100
+   * - fs
+     - 0.002 to 0.07
+     - 0.02 to 0.8
+     - 96.8 to 97.7
+
+At the default gmin the load lost its state at ss at 0.12 and 0.26 V and at sf at every VREF. At
+1e-15 S it holds at both from 0.26 V and loses it at 0.12 V, and at 105 C nothing changed (ff 0.12
+V, fs 0.12 and 0.26 V), where the cause is not analysed.
