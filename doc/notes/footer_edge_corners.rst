@@ -70,7 +70,7 @@ diode's width.
 Figures
 -------
 
-The whole ramp bench on the schematic gives the figures below (bench runs of the kept design; the
+The whole ramp bench on the schematic gives the figures below (the CI run of 9a7f53f; the
 ss 105 C row is the worse of its two samples). The fast VDD edge, the slow gates and the slow ramps
 are within 0.6% of their figures before the change. The held rail at tt rose from 38.4 to 39.0 mV
 with the faster VSS edge there.

@@ -28,15 +28,17 @@ in sky130_fd_sc_hd cells, all simulated in ngspice with the kit's models.
 ## 1. Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit
-90c000e: the whole `make test` in a clean clone on 2026-12-25, 44 minutes on 8 cores with seven
-simulations side by side, verdict SIGNOFF OPEN. The control's standard cells are simulated from the
-kit's netlists, which carry no junction or wire parasitics, so clock_to_data_ns and power_mw read low.
-Each entry gives the least and greatest value of a row over its runs (samples, VREF and temperature
-points) at that corner, and the 3-sigma bounds for hold_error_mv; an empty entry is a corner the row
-does not run at. A void run gave no value. The checkerboard, function, powerup and offhigh benches run
-the control's registers as Verilog inside ngspice (cosim/), and every other bench runs the transistor
-control. The model, the enrollment sequencer and its flow are not built, so their rows are open.
-signoff/pending gives the cause of every open row.
+9a7f53f: the whole `make test` in a clean clone on 2026-12-26, 53 minutes on 8 cores with seven
+simulations side by side. The control's standard cells are simulated from the kit's netlists, which
+carry no junction or wire parasitics, so clock_to_data_ns and power_mw read low. That run ended SIGNOFF
+FAIL only because nothing failed any more under the pending rows of powerup_cells and
+powerup_imprint_changed; those rows are removed, and every other miss was on the pending list. Each
+entry gives the least and greatest value of a row over its runs (samples, VREF and temperature points)
+at that corner, and the 3-sigma bounds for hold_error_mv; an empty entry is a corner the row does not
+run at. The two slow_hot rows run at ss with 105 C. The checkerboard, function, powerup and offhigh
+benches run the control's registers as Verilog inside ngspice (cosim/), and every other bench runs the
+transistor control. The model, the enrollment sequencer and its flow are not built, so their rows are
+open. signoff/pending gives the cause of every open row.
 
 The table holds the specification's rows and the project's own rows.
 
@@ -45,18 +47,20 @@ The table holds the specification's rows and the project's own rows.
 | checkerboard_words | >= 64 | 64 | 64 | 64 | 64 | 64 |
 | checkerboard_errors | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_to_data_ns | <= 5 ns |  | 2.74 |  |  |  |
-| power_mw | <= 0.5 mW | 0.23 |  |  |  |  |
+| power_mw | <= 0.5 mW | 0.234 |  |  |  |  |
 | sense_offset_sigma_mv | <= 15 mV | 10.8 |  |  |  |  |
 | function_errors | <= 0 | 0 |  |  |  |  |
 | function_bits | >= 512 | 512 |  |  |  |  |
-| powerup_cells | >= 64 | 64 | 64 (sample 2 void) |  |  |  |
-| slow_ramp_disagreement | <= 3 | 3 to 5 | 6 (sample 2 void) |  |  |  |
+| powerup_cells | >= 64 | 64 | 64 |  |  |  |
+| slow_ramp_disagreement | <= 3 | 1 to 2 | 5 to 6 |  |  |  |
 | fast_ramp_disagreement | >= 16 | 25 to 29 |  |  |  |  |
-| fast_vdd_ramp_ns | <= 2 ns | 1.17 | 1.21 | 1.36 | 0.997 | 1.57 |
-| fast_vss_ramp_ns | <= 2 ns | 1.41 | 1.72 | 1.28 | 1.43 | 1.56 |
+| fast_vdd_ramp_ns | <= 2 ns | 1.17 | 1.21 | 1.36 | 1 | 1.57 |
+| fast_vss_ramp_ns | <= 2 ns | 1.39 | 1.45 | 1.41 | 1.31 | 1.62 |
+| fast_vdd_ramp_slow_hot_ns | <= 2 ns |  | 1.96 to 1.97 (105 C) |  |  |  |
+| fast_vss_ramp_slow_hot_ns | <= 2 ns |  | 1.78 to 1.79 (105 C) |  |  |  |
 | slow_vdd_ramp_us | 20 to 80 us | 45 | 52.2 | 50.9 | 31 | 79.3 |
 | slow_vss_ramp_us | 20 to 80 us | 40.6 | 37.2 | 41.3 | 36.6 | 46.4 |
-| hold_error_mv | -10 to 10 mV | -7.97 to 6.81 | -7.9 to 6.74 | -7.49 to 6.69 | -8.02 to 6.89 | -7.61 to 6.74 |
+| hold_error_mv | -10 to 10 mV | -5.63 to 6.66 | -5.6 to 6.64 | -5.32 to 6.63 | -5.65 to 6.73 | -5.37 to 6.64 |
 | phase_margin_deg | >= 55 deg | 77.3 to 78 | 78.7 to 79.5 | 75.1 to 78.3 | 77.4 to 78 | 75.5 to 78.2 |
 | model_cells | >= 32 |  |  |  |  |  |
 | model_flip_error_mv | <= 10 mV |  |  |  |  |  |
@@ -69,42 +73,44 @@ The table holds the specification's rows and the project's own rows.
 | flow_hold_slack_ns | >= 0 ns |  |  |  |  |  |
 | sense_offset_corners_sigma_mv | <= 15 mV |  | 4.16 | 14.8 | 4.9 | 13.2 |
 | function_flipped_cells | 1 to 255 | 0 |  |  |  |  |
-| held_rail_mv | <= 50 mV | 38.4 | 34.4 | 29.9 | 32.3 | 37.6 |
+| held_rail_mv | <= 50 mV | 39 | 34.8 | 29.9 | 32.4 | 37.7 |
 | slow_gate_mv | <= 200 mV | 45.5 | 51.7 | 45.9 | 59.3 | 40.7 |
-| foot_vdd_slope | <= 1 V/s | 0.615 |  |  |  |  |
-| foot_vss_slope | <= 1 V/s | 0.655 |  |  |  |  |
-| foot_ratio | <= 1.5 |  | 1.24 |  | 1.22 |  |
-| foot_vdd_ms | <= 350 ms | 190 | 315 | 0.892 | 341 | 1.47 |
-| foot_vss_ms | <= 350 ms | 151 | 204 | 1.74 | 336 | 1.28 |
-| hold_entry_undershoot_mv | <= 5 mV | 0.0782 to 0.123 | 0.0542 to 0.0554 | -0.0386 to -0.0086 | 0.0169 to 0.0281 | -0.0359 to 0.009 |
-| hold_exit_undershoot_mv | <= 5 mV | 0.281 to 0.299 | 0.0074 to 0.0107 | 0.347 to 0.381 | 0.226 to 0.233 | 0.136 to 0.16 |
+| foot_vdd_slope | <= 1 V/s | 0.581 |  |  |  |  |
+| foot_vss_slope | <= 1 V/s | 0.629 |  |  |  |  |
+| foot_ratio | <= 1.5 |  | 1.25 |  | 1.21 |  |
+| foot_vdd_ms | <= 350 ms | 199 | 339 | 0.85 | 356 | 1.41 |
+| foot_vss_ms | <= 350 ms | 178 | 197 | 1.98 | 306 | 1.29 |
+| hold_entry_undershoot_mv | <= 5 mV | 0.0797 to 0.123 | 0.0548 to 0.0552 | -0.0359 to -0.0099 | 0.0195 to 0.0306 | -0.059 to -0.0259 |
+| hold_exit_undershoot_mv | <= 5 mV | 0.27 to 0.288 | 0.0073 to 0.0091 | 0.335 to 0.365 | 0.215 to 0.222 | 0.126 to 0.15 |
 | hold_op_fallbacks | <= 0 | 0 | 0 | 0 | 0 | 0 |
-| hold_load_split_pct | >= 50 % | 62.4 to 100 | 3.68e-05 to 96.9 | 0.0799 to 99.9 | 0.000976 to 0.654 | 8.7e-05 to 97.7 |
+| hold_load_split_pct | >= 50 % | 90.1 to 100 | 0.0474 to 100 | 0.547 to 99.9 | 0.00912 to 100 | 0.00169 to 97.7 |
 | hold_loop_dc_gain_db | >= 60 dB | 95.6 to 124 | 94.8 to 121 | 94 to 125 | 91 to 118 | 97.8 to 126 |
 | hold_static_error_mv | -0.25 to 0.25 mV | 0.0125 to 0.148 | 0.0152 to 0.156 | 0.0128 to 0.168 | 0.0269 to 0.189 | 0.0111 to 0.147 |
-| hold_entry_error_mv | -3 to 3 mV | 0.0109 to 0.0143 | 0.0104 to 0.0115 | 0.159 | 0.0243 to 0.0271 | 0.136 |
-| hold_entry_settle_us | <= 30 us | 12.2 to 13.5 | 15 to 16.2 | 11 to 12 | 12.4 to 12.5 | 13.6 to 15 |
-| well_excursion_mv | <= 50 mV | 27.6 | 26.2 | 25.9 | 16 | 45.7 |
-| read_min_split_mv | >= 100 mV | 428 | 400 to 537 | 484 | 509 | 375 |
-| checkerboard_min_split_mv | >= 100 mV | 391 | 404 | 434 | 403 | 370 |
+| hold_entry_error_mv | -3 to 3 mV | 0.0109 to 0.0128 | 0.0117 to 0.0119 | 0.158 to 0.16 | 0.0245 to 0.0273 | 0.136 |
+| hold_entry_settle_us | <= 30 us | 12.2 to 13.5 | 14.8 to 16 | 10.8 to 11.9 | 12.2 to 12.5 | 13.6 to 15 |
+| well_excursion_mv | <= 50 mV | 28 | 29.3 | 23.7 | 17.4 | 45.7 |
+| read_min_split_mv | >= 100 mV | 475 | 538 | 488 | 536 | 362 |
+| checkerboard_min_split_mv | >= 100 mV | 393 | 395 | 435 | 395 | 369 |
 | read_wrong_reads | <= 0 |  | 0 |  |  |  |
-| powerup_imprint_changed | <= 0 | 0 | 0 (sample 2 void) |  |  |  |
+| powerup_imprint_changed | <= 0 | 0 | 0 |  |  |  |
 | slow_fast_vdd_disagreement | >= 8 | 14 to 18 |  |  |  |  |
 | offhigh_direct_changed | <= 0 | 0 | 0 |  |  |  |
 | control_errors | <= 0 | 0 |  |  |  |  |
 | control_cosim_errors | <= 0 | 0 |  |  |  |  |
 | slow_start_tolerance_mv | >= 48 mV |  | 75 to 100 |  |  |  |
 
-The memory function is met at every corner (64 words, 0 errors, smallest split 370 mV or more), and
-so are the ramps, the held rail, the hold loop and its entry and exit. The function bench reads all
-512 bits of both samples against the cells' own nodes with no error, but no cell flips back after the
-hold at VREF = 0.20 V: at tt the cells keep a written state down to about 0.12 V (strength bin range
-note), so the strength bins of 0.12 to 0.40 V sort almost none. Slow VDD and slow VSS disagree in 5
-and 3 of 64 cells at tt and 6 at ss, because the VSS foot comparator ends the VSS foot early
-(powerup slow agreement note). The powerup run of ss sample 2 is void: its operating point falls back
-to the transient operating point, which had not finished at the run limit. In the hold operating
-point the array's equivalent load sits at its metastable point at ss, sf and some VREF of ff and fs
-(hold_load_split_pct).
+The memory function is met at every corner (64 words, 0 errors, smallest split 362 mV or more), and so
+are the ramps, the held rail, the hold loop and its entry and exit. The fast VSS ramp takes 1.31 to 1.62
+ns over the corners and 1.79 ns at ss with 105 C, where the main footer's gate is closed by a 28 uA
+current from IREF beside a poly resistor (footer edge note). The function bench reads all 512 bits of
+both samples against the cells' own nodes with no error, but no cell flips back after the hold at VREF =
+0.20 V: at tt the cells keep a written state down to about 0.12 V (strength bin range note), so the
+strength bins of 0.12 to 0.40 V sort almost none. Slow VDD and slow VSS disagree in 2 and 1 of 64 cells
+at tt and in 6 and 5 at ss, because the VSS foot comparator ends the VSS foot early (powerup slow
+agreement note). The VDD foot at sf ends 356 ms after its request against 350 ms, a figure that moves by
+several percent with netlist changes that leave the feet alone (signoff/pending). In the hold operating
+point the array's equivalent load sits at its metastable point at VREF 0.12 V at every corner but tt,
+and at fs also at 0.26 V (hold_load_split_pct).
 
 ## 2. Use
 
@@ -153,36 +159,34 @@ figures not yet met and parts not yet built.
 
 ## 4. CPU time
 
-The table gives the time of each bench's runs in the CI run of 90c000e, from each run's deck to the
-end of its log, with seven runs side by side (one a core, at most one for every 3 GB of memory).
-Each run is one ngspice thread, so the time is close to its CPU time on a loaded machine.
+The table gives the time of each bench's runs in the CI run of 9a7f53f, from each run's deck to the end
+of its log, with seven runs side by side (one a core, at most one for every 3 GB of memory). Each run is
+one ngspice thread, so the time is close to its CPU time on a loaded machine.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| checkerboard | 5 | 12.5 min to 14.8 min | 66 min |
-| control | 1 | 43 s to 43 s | 1 min |
-| control_cosim | 1 | 16 s to 16 s | 0 min |
-| function | 2 | 25.3 min to 25.6 min | 51 min |
-| hold | 450 | 1 s to 2 s | 11 min |
-| hold_entry | 10 | 1.4 min to 2.3 min | 19 min |
-| hold_loop | 20 | 18 s to 36 s | 9 min |
-| offhigh | 4 | 3.6 min to 3.9 min | 15 min |
-| power | 1 | 4.0 min to 4.0 min | 4 min |
-| powerup | 4 | 9.7 min to 30 min | 61 min |
-| ramp | 5 | 3.8 min to 12.6 min | 38 min |
-| read_timing | 6 | 1.9 min to 2.8 min | 12 min |
-| sense_offset | 200 | 1 s to 2 s | 5 min |
-| slow_start | 2 | 1.2 min to 1.2 min | 2 min |
-| all | 711 | | 295 min |
+| checkerboard | 5 | 15.8 min to 18.0 min | 85 min |
+| control | 1 | 1.4 min | 1 min |
+| control_cosim | 1 | 20 s | 0 min |
+| function | 2 | 31.5 min to 32.0 min | 63 min |
+| hold | 450 | 1 s to 3 s | 13 min |
+| hold_entry | 10 | 1.8 min to 3.0 min | 24 min |
+| hold_loop | 20 | 18 s to 49 s | 12 min |
+| offhigh | 4 | 4.9 min to 5.1 min | 20 min |
+| power | 1 | 5.1 min | 5 min |
+| powerup | 4 | 12.6 min to 15.1 min | 55 min |
+| ramp | 7 | 4.5 min to 14.8 min | 54 min |
+| read_timing | 6 | 2.6 min to 3.7 min | 17 min |
+| sense_offset | 200 | 1 s to 3 s | 6 min |
+| slow_start | 2 | 1.4 min | 3 min |
+| all | 713 | | 360 min |
 
-The powerup run of ss sample 2 ran to its 30-minute limit in the transient operating point (its
-log stops there), and the other three took 9.7 to 11.6 minutes. The whole run took 44 minutes, within
-the 90-minute budget. The longest runs were powerup ss sample 2 (its limit), function (25.6 minutes)
-and checkerboard (14.8 minutes). Against the CI run of fa4dab5 (73 minutes with eight side by side)
-the ramp runs, whose deck and circuits have not changed since, are about twice as fast, so the
-machine's speed varies that much between runs. The run limits are 1.5 times the longest run of the CI run of
-fa4dab5, at most 60 minutes, except powerup's 30 minutes, about 2.6 times its runs here, since its
-deck now runs at xtrtol 7. A whole-macro clock cycle costs about 8.3 CPU-s run alone with the transistor
-control, against the plan's 3 CPU-s; with the control co-simulated a time point costs about a fifth
-less (control_cosim note). On a machine with 2 cores the CI would take about two and a half hours
-and would not finish within its 120 minutes.
+The whole run took 53 minutes, within the 90-minute budget. The longest runs were function (32.0
+minutes), checkerboard (18.0 minutes) and powerup (15.1 minutes, ss sample 2, which now converges). The
+checkerboard, function, offhigh and read_timing runs, whose decks did not change, took 24 to 40% longer
+than in the CI run of 90c000e with five more devices in the core; the cause was not analysed. The run
+limits are 1.5 times the longest run of the CI run of fa4dab5, at most 60 minutes, except powerup's 30
+minutes, about twice its runs here, since its deck runs at xtrtol 7. A whole-macro clock cycle costs
+about 8.3 CPU-s run alone with the transistor control, against the plan's 3 CPU-s; with the control
+co-simulated a time point costs about a fifth less (control_cosim note). On a machine with 2 cores the
+CI would take about three hours and would not finish within its 120 minutes.
