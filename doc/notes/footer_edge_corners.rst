@@ -30,13 +30,13 @@ Fault at slow devices, 1.62 V and 105 C
 ---------------------------------------
 
 With the resistor alone (80 um, about 12 kOhm) the fast VSS ramp took 2.11 ns without mismatch and
-2.19 and 2.26 ns in samples 1 and 2 at ss with 105 C (limit 2 ns), while fs took 1.56 ns. The
+2.26 and 2.19 ns in samples 1 and 2 at ss with 105 C (limit 2 ns), while fs took 1.56 ns. The
 sign-off corners paired slow devices with -40 C only, where the edge took 1.72 ns. Against fs the
 hot, slow corner has 0.36 V less supply, res high and a plateau that rises further across the edge,
-so the resistor's current fell by about a third while the charge it has to move grew. The two
-edges stood 1.44 apart, so no resistor length meets 2 ns there and the p-well limit at fs: 64 um met
-the first and broke the second. These attempts were made with a copy of
-the ramp deck that stops after the fast ramps (schematic, bench runs).
+so the resistor's current fell by about a third while the charge it has to move grew. The two edges
+stood a factor of 1.44 apart, so no resistor length meets 2 ns there and the p-well limit at fs:
+64 um met the first and broke the second. These attempts were run on a copy of the ramp deck that
+stops after the fast ramps (schematic, bench runs), and the kept row on the whole bench.
 
 .. list-table::
    :header-rows: 1

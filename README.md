@@ -28,17 +28,15 @@ in sky130_fd_sc_hd cells, all simulated in ngspice with the kit's models.
 ## 1. Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and from the CI run of commit
-9a7f53f: the whole `make test` in a clean clone on 2026-12-26, 53 minutes on 8 cores with seven
-simulations side by side. The control's standard cells are simulated from the kit's netlists, which
-carry no junction or wire parasitics, so clock_to_data_ns and power_mw read low. That run ended SIGNOFF
-FAIL only because nothing failed any more under the pending rows of powerup_cells and
-powerup_imprint_changed; those rows are removed, and every other miss was on the pending list. Each
-entry gives the least and greatest value of a row over its runs (samples, VREF and temperature points)
-at that corner, and the 3-sigma bounds for hold_error_mv; an empty entry is a corner the row does not
-run at. The two slow_hot rows run at ss with 105 C. The checkerboard, function, powerup and offhigh
-benches run the control's registers as Verilog inside ngspice (cosim/), and every other bench runs the
-transistor control. The model, the enrollment sequencer and its flow are not built, so their rows are
-open. signoff/pending gives the cause of every open row.
+9461ee8: the whole `make test` in a clean clone on 2026-12-26, 52 minutes on 8 cores with seven
+simulations side by side, verdict SIGNOFF OPEN. The control's standard cells are simulated from the
+kit's netlists, which carry no junction or wire parasitics, so clock_to_data_ns and power_mw read low.
+Each entry gives the least and greatest value of a row over its runs (samples, VREF and temperature
+points) at that corner, and the 3-sigma bounds for hold_error_mv; an empty entry is a corner the row
+does not run at. The two slow_hot rows run at ss with 105 C. The checkerboard, function, powerup and
+offhigh benches run the control's registers as Verilog inside ngspice (cosim/), and every other bench
+runs the transistor control. The model, the enrollment sequencer and its flow are not built, so their
+rows are open. signoff/pending gives the cause of every open row.
 
 The table holds the specification's rows and the project's own rows.
 
@@ -159,31 +157,31 @@ figures not yet met and parts not yet built.
 
 ## 4. CPU time
 
-The table gives the time of each bench's runs in the CI run of 9a7f53f, from each run's deck to the end
+The table gives the time of each bench's runs in the CI run of 9461ee8, from each run's deck to the end
 of its log, with seven runs side by side (one a core, at most one for every 3 GB of memory). Each run is
 one ngspice thread, so the time is close to its CPU time on a loaded machine.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| checkerboard | 5 | 15.8 min to 18.0 min | 85 min |
-| control | 1 | 1.4 min | 1 min |
-| control_cosim | 1 | 20 s | 0 min |
-| function | 2 | 31.5 min to 32.0 min | 63 min |
-| hold | 450 | 1 s to 3 s | 13 min |
-| hold_entry | 10 | 1.8 min to 3.0 min | 24 min |
-| hold_loop | 20 | 18 s to 49 s | 12 min |
-| offhigh | 4 | 4.9 min to 5.1 min | 20 min |
-| power | 1 | 5.1 min | 5 min |
-| powerup | 4 | 12.6 min to 15.1 min | 55 min |
-| ramp | 7 | 4.5 min to 14.8 min | 54 min |
-| read_timing | 6 | 2.6 min to 3.7 min | 17 min |
+| checkerboard | 5 | 15.6 min to 18.6 min | 84 min |
+| control | 1 | 1.3 min | 1 min |
+| control_cosim | 1 | 26 s | 0 min |
+| function | 2 | 30.3 min to 30.7 min | 61 min |
+| hold | 450 | 1 s to 3 s | 14 min |
+| hold_entry | 10 | 2.2 min to 3.2 min | 26 min |
+| hold_loop | 20 | 17 s to 44 s | 11 min |
+| offhigh | 4 | 4.8 min to 4.9 min | 19 min |
+| power | 1 | 5.0 min | 5 min |
+| powerup | 4 | 12.1 min to 14.8 min | 53 min |
+| ramp | 7 | 4.1 min to 14.5 min | 53 min |
+| read_timing | 6 | 2.5 min to 3.6 min | 17 min |
 | sense_offset | 200 | 1 s to 3 s | 6 min |
-| slow_start | 2 | 1.4 min | 3 min |
-| all | 713 | | 360 min |
+| slow_start | 2 | 1.5 min | 3 min |
+| all | 713 | | 355 min |
 
-The whole run took 53 minutes, within the 90-minute budget. The longest runs were function (32.0
-minutes), checkerboard (18.0 minutes) and powerup (15.1 minutes, ss sample 2, which now converges). The
-checkerboard, function, offhigh and read_timing runs, whose decks did not change, took 24 to 40% longer
+The whole run took 52 minutes, within the 90-minute budget. The longest runs were function (30.7
+minutes), checkerboard (18.6 minutes) and powerup (14.8 minutes, ss sample 2, which now converges). The
+checkerboard, function, offhigh and read_timing runs, whose decks did not change, took 19 to 42% longer
 than in the CI run of 90c000e with five more devices in the core; the cause was not analysed. The run
 limits are 1.5 times the longest run of the CI run of fa4dab5, at most 60 minutes, except powerup's 30
 minutes, about twice its runs here, since its deck runs at xtrtol 7. A whole-macro clock cycle costs
