@@ -89,7 +89,7 @@ C {lab_pin.sym} -600 -890 0 1 {name=l_MFI_d lab=fi}
 C {lab_pin.sym} -640 -920 0 0 {name=l_MFI_g lab=fpb}
 C {lab_pin.sym} -600 -950 0 1 {name=l_MFI_s lab=VDD}
 C {lab_pin.sym} -600 -920 0 1 {name=l_MFI_b lab=VDD}
-T {MFS switches the drain side, so the gate line sees only the overlap of MFI} -1440 -1000 0 0 0.2 0.2 {}
+T {MFS 2/0.15 switches the drain side, so the gate line sees only the overlap of MFI; its 0.2 to 0.33 V drop at 28 uA leaves MFI saturated} -1440 -1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -360 -920 0 0 {name=MFS L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -340 -890 0 1 {name=l_MFS_d lab=mnf_g}
 C {lab_pin.sym} -380 -920 0 0 {name=l_MFS_g lab=ftr_b}

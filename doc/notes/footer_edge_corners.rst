@@ -24,7 +24,9 @@ currents close the gate in parallel:
   fingers of 1/1), switched on the drain side by MFS. This part does not follow VDD. CFB (1 pF from
   the mirror gate to VDD) absorbs the kick of the drop on the drain of MFI at turn-on.
 
-The bias branch draws 1 uA from VDD in every state.
+The bias branch draws 1 uA from VDD in every state. A DC deck of the mirror and MFS alone, with
+the MNF gate held at 0.8 V (schematic, no mismatch), gives 27.9 uA at tt, 28.3 uA at ss with 105 C
+and 26.6 uA at fs, with 0.20 to 0.33 V across MFS.
 
 Fault at slow devices, 1.62 V and 105 C
 ---------------------------------------
